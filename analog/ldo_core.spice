@@ -1,0 +1,17 @@
+* tussock-rail regulator core
+
+.subckt ldo_core VIN VDDL GND IBIAS REF CLK CAL HALF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DOUT VOUT
+
+xota VIN GND IBIAS REF FBA OUT1 IBOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF ota
+xstage2 VIN GND OUT1 GATE IBOUT RUN VREP stage2
+xpass VIN GATE VOUT FBD GND pass
+xcomparator VIN VDDL GND OUT1 VREP CLK CAL DOUT VALID comparator
+xcalsw VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN calsw
+
+* estimated wiring until the core is drawn
+cwout1 OUT1 GND 30f
+cwvrep VREP GND 30f
+cwgate GATE GND 200f
+cwfba FBA GND 30f
+
+.ends ldo_core

@@ -1,0 +1,17 @@
+supply rejection, run mode
+.param iload=1e-2
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/runmode.inc
+.include $ROOT/analog/ldo_core.spice
+xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
+.nodeset v(vout)=1.2 v(xcore.fbd)=0.6 v(xcore.fba)=0.6 v(xcore.out1)=0.8 v(xcore.gate)={vdd-1}
+
+.control
+set num_threads=1
+alter vsupply ac = 1
+ac dec 20 1k 10meg
+let rejection = -vdb(vout)
+meas ac psrr_100k_dB find rejection at=100k
+meas ac psrr_1meg_dB find rejection at=1meg
+.endc
+.end

@@ -1,0 +1,68 @@
+start-up from enable, whole circuit with the trim search in co-simulation
+.param iload=1e-2
+.param period=1u
+.param clock_delay=0.25u
+.include $ROOT/benches/fixture.inc
+.include $ROOT/analog/ldo_core.spice
+.include $ROOT/benches/trim_sar_cosim.spice
+
+* the supply ramps up in the first microsecond, enable follows once the bias cell has started
+.param enable_at=2.6u
+.param clock_cycles=16
+xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
+xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_cosim
+
+* clock and enable through kit cells
+* the clock is gated off in a low phase well after the search has ended, since
+* the logic then only holds its code, to keep the charging transient short
+vclock clock_source 0 pulse(0 {vddl} {clock_delay} 5n 5n {period/2-5n} {period})
+rclock clock_source clock_in 1k
+vclockrun clockrun_source 0 pwl(0 {vddl} {enable_at+clock_cycles*period} {vddl} {enable_at+clock_cycles*period+5n} 0)
+rclockrun clockrun_source clockrun_in 1k
+xgclock clock_gated clock_in clockrun_in vddl 0 sg13g2_and2_1
+xbclock clk clock_gated vddl 0 sg13g2_buf_2
+venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
+renable enable_source enable_in 1k
+xbenable en enable_in vddl 0 sg13g2_buf_2
+
+.control
+set num_threads=1
+save v(vout) v(vin) v(clk) v(en) v(ready) v(xcore.xota.a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 50n 250u 0 100n
+
+* bias cell start-up after the supply ramp
+meas tran supply_up when v(vin)=2.25
+meas tran bias_up when v(xcore.xota.a)=v(vin)-0.4 cross=1
+
+* search length in clock cycles
+meas tran enabled when v(en)=0.6 rise=1
+meas tran readied when v(ready)=0.6 rise=1
+let first_edge = 0.25u
+let clock_period = 1u
+let search_cycles = floor((readied - first_edge) / clock_period) - floor((enabled - first_edge) / clock_period)
+echo "search_cycles = $&search_cycles"
+
+* final value and settling
+meas tran final avg v(vout) from=240u to=250u
+let outside = (abs(v(vout) - final) gt 0.005) * time
+let settle_us = (vecmax(outside) - enabled) * 1e6
+let error_mV = abs(final - 1.2) * 1000
+let bias_start_us = (bias_up - supply_up) * 1e6
+echo "settle_us = $&settle_us"
+echo "error_mV = $&error_mV"
+echo "bias_start_us = $&bias_start_us"
+
+* found code
+let code = 0
+let code = code + (v(trim0)[length(time)-1] gt 0.6) * 1
+let code = code + (v(trim1)[length(time)-1] gt 0.6) * 2
+let code = code + (v(trim2)[length(time)-1] gt 0.6) * 4
+let code = code + (v(trim3)[length(time)-1] gt 0.6) * 8
+let code = code + (v(trim4)[length(time)-1] gt 0.6) * 16
+let code = code + (v(trim5)[length(time)-1] gt 0.6) * 32
+echo "trim_code = $&code"
+meas tran peak max v(vout) from=10u to=250u
+let overshoot_mV = (peak - final) * 1000
+echo "overshoot_mV = $&overshoot_mV"
+.endc
+.end
