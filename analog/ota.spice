@@ -51,7 +51,7 @@ xmbo IBOUT IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
 * the lsb stays near 0.7 mV at the input over corners while gm1 follows rdeg
 xmdr1 DR B GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmdr3 DR IBIAS GND GND sg13_hv_nmos w=1u l=4u ng=1
-xmdr2 DR DR VIN VIN sg13_hv_pmos w=47u l=4u ng=5
+xmdr2 DR DR VIN VIN sg13_hv_pmos w=45u l=4u ng=5
 
 * binary unit sources
 xmu0 D0 DR VIN VIN sg13_hv_pmos w=1u l=4u ng=1

@@ -1,8 +1,10 @@
-* supplies with source impedance
+* cell with its input capacitor, logic supply with its decoupling
 vsupply supply 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
-rsupply supply vin 0.05
+rsupply supply vin 0.5
+cin vin 0 1u
 vlogic logic 0 {vddl}
 rlogic logic vddl 1
+clogic vddl 0 1n
 
 * bias current and reference
 ibias 0 ibias 2u
@@ -10,7 +12,7 @@ ribias ibias 0 100meg
 vreference reference 0 0.6
 rreference reference ref 1k
 
-* ceramic output capacitor and a load that collapses below 0.2 V
+* ceramic output capacitor and a load that collapses smoothly below 0.2 V
 cout vout esr 1u
 resr esr 0 10m
-bload vout 0 i = {iload} * min(1, max(v(vout), 0) / 0.2)
+bload vout 0 i = {iload} * tanh(v(vout) / 0.05)

@@ -10,7 +10,7 @@ xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout
 set num_threads=1
 alter vsupply ac = 1
 ac dec 20 1k 10meg
-let rejection = -vdb(vout)
+let rejection = vdb(vin) - vdb(vout)
 meas ac psrr_100k_dB find rejection at=100k
 meas ac psrr_1meg_dB find rejection at=1meg
 .endc

@@ -8,19 +8,15 @@ start-up from enable, whole circuit with the trim search in co-simulation
 
 * the supply ramps up in the first microsecond, enable follows once the bias cell has started
 .param enable_at=2.6u
-.param clock_cycles=16
 xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
 xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_cosim
 
 * clock and enable through kit cells
-* the clock is gated off in a low phase well after the search has ended, since
-* the logic then only holds its code, to keep the charging transient short
-vclock clock_source 0 pulse(0 {vddl} {clock_delay} 5n 5n {period/2-5n} {period})
+* the clock stops after a fixed count of pulses, well after the search has
+* ended, since the logic then only holds its code and every edge costs time steps
+vclock clock_source 0 pulse(0 {vddl} {clock_delay} 5n 5n {period/2-5n} {period} 16)
 rclock clock_source clock_in 1k
-vclockrun clockrun_source 0 pwl(0 {vddl} {enable_at+clock_cycles*period} {vddl} {enable_at+clock_cycles*period+5n} 0)
-rclockrun clockrun_source clockrun_in 1k
-xgclock clock_gated clock_in clockrun_in vddl 0 sg13g2_and2_1
-xbclock clk clock_gated vddl 0 sg13g2_buf_2
+xbclock clk clock_in vddl 0 sg13g2_buf_2
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
 renable enable_source enable_in 1k
 xbenable en enable_in vddl 0 sg13g2_buf_2
@@ -28,10 +24,9 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(vout) v(vin) v(clk) v(en) v(ready) v(xcore.xota.a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 50n 250u 0 100n
+tran 1u 250u 0 0.3u
 
-* bias cell start-up after the supply ramp
-meas tran supply_up when v(vin)=2.25
+* bias cell start-up, timed from the start of the supply ramp
 meas tran bias_up when v(xcore.xota.a)=v(vin)-0.4 cross=1
 
 * search length in clock cycles
@@ -47,7 +42,7 @@ meas tran final avg v(vout) from=240u to=250u
 let outside = (abs(v(vout) - final) gt 0.005) * time
 let settle_us = (vecmax(outside) - enabled) * 1e6
 let error_mV = abs(final - 1.2) * 1000
-let bias_start_us = (bias_up - supply_up) * 1e6
+let bias_start_us = bias_up * 1e6
 echo "settle_us = $&settle_us"
 echo "error_mV = $&error_mV"
 echo "bias_start_us = $&bias_start_us"

@@ -114,8 +114,8 @@ def read_table(path):
 
 def lookup(table, gm_id, column):
     """Value of a column where the table's gm/ID equals gm_id, on the falling branch above threshold."""
-    gm_ids = table[:, COLUMNS.index("gm_id")]
-    peak = int(np.argmax(gm_ids))
+    table = table[np.argsort(table[:, COLUMNS.index("vgs")])]
+    peak = int(np.argmax(table[:, COLUMNS.index("gm_id")]))
     falling = table[peak:]
     values = falling[:, COLUMNS.index("gm_id")]
     if not values.min() <= gm_id <= values.max():

@@ -1,0 +1,1 @@
+diag.sp: No such file or directory
