@@ -27,7 +27,7 @@ cfba fba 0 0.5p
 ifba fba 0 pwl(0 0 2.1u 0 2.11u 10u 2.4u 10u 2.41u 0 6.1u 0 6.11u 10u 6.4u 10u 6.41u 0)
 
 * out1 and its replica level
-* The 1 uA pull ends on a 0.7 V node from 3.6 us on, so that the last reset leaves out1 loaded by 120 fF alone.
+* the 1 uA pull ends on a 0.7 V node from 3.6 us on, so that the last reset leaves out1 loaded by 120 fF alone
 cout1 out1 0 120f
 vpull pull 0 pwl(0 0 3.6u 0 3.61u 0.7)
 rpull out1 pull 700k
@@ -35,7 +35,7 @@ vvrep vrepsrc 0 0.7
 rvrep vrepsrc vrep 10k
 
 * gate load, stand-in for the off second stage
-* Run mode lasts 3 us, so that gate has discharged before the idle current is read.
+* run mode lasts 3 us, so that gate has discharged before the idle current is read
 cgate gate 0 5p
 vgload gate gload 0
 rgate gload 0 100k

@@ -21,17 +21,21 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 set num_threads=1
 save v(vout) v(ready) i(vsupply) i(vlogic)
 tran 1u 500u 0 0.3u
-meas tran readied when v(ready)=0.6 rise=1
+* a transient that stopped early prints no figure
+let finished = time[length(time) - 1] ge 499e-6
+if finished
+  meas tran readied when v(ready)=0.6 rise=1
 
-* the window starts some four lag time constants after the loop closes, so
-* the output capacitor no longer carries a share of the supply current
-meas tran supply_current avg i(vsupply) from=450u to=500u
-meas tran logic_current avg i(vlogic) from=450u to=500u
-meas tran window_high max v(vout) from=450u to=500u
-meas tran window_low min v(vout) from=450u to=500u
-let iq_uA = -(supply_current + logic_current) * 1e6
-let vout_span_mV = (window_high - window_low) * 1000
-echo "iq_uA = $&iq_uA"
-echo "vout_span_mV = $&vout_span_mV"
+  * the window starts some four lag time constants after the loop closes, so
+  * the output capacitor no longer carries a share of the supply current
+  meas tran supply_current avg i(vsupply) from=450u to=500u
+  meas tran logic_current avg i(vlogic) from=450u to=500u
+  meas tran window_high max v(vout) from=450u to=500u
+  meas tran window_low min v(vout) from=450u to=500u
+  let iq_uA = -(supply_current + logic_current) * 1e6
+  let vout_span_mV = (window_high - window_low) * 1000
+  echo "iq_uA = $&iq_uA"
+  echo "vout_span_mV = $&vout_span_mV"
+end
 .endc
 .end

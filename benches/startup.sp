@@ -25,39 +25,43 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 set num_threads=1
 save v(vout) v(vin) v(clk) v(en) v(ready) v(xcore.xota.a) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 1u 250u 0 0.3u
+* a transient that stopped early prints no figure
+let finished = time[length(time) - 1] ge 249e-6
+if finished
 
-* bias cell start-up, timed from the start of the supply ramp
-meas tran bias_up when v(xcore.xota.a)=v(vin)-0.4 cross=1
+  * bias cell start-up, timed from the start of the supply ramp
+  meas tran bias_up when v(xcore.xota.a)=v(vin)-0.4 cross=1
 
-* search length in clock cycles
-meas tran enabled when v(en)=0.6 rise=1
-meas tran readied when v(ready)=0.6 rise=1
-let first_edge = 0.25u
-let clock_period = 1u
-let search_cycles = floor((readied - first_edge) / clock_period) - floor((enabled - first_edge) / clock_period)
-echo "search_cycles = $&search_cycles"
+  * search length in clock cycles
+  meas tran enabled when v(en)=0.6 rise=1
+  meas tran readied when v(ready)=0.6 rise=1
+  let first_edge = 0.25u
+  let clock_period = 1u
+  let search_cycles = floor((readied - first_edge) / clock_period) - floor((enabled - first_edge) / clock_period)
+  echo "search_cycles = $&search_cycles"
 
-* final value and settling
-meas tran final avg v(vout) from=240u to=250u
-let outside = (abs(v(vout) - final) gt 0.005) * time
-let settle_us = (vecmax(outside) - enabled) * 1e6
-let error_mV = abs(final - 1.2) * 1000
-let bias_start_us = bias_up * 1e6
-echo "settle_us = $&settle_us"
-echo "error_mV = $&error_mV"
-echo "bias_start_us = $&bias_start_us"
+  * final value and settling
+  meas tran final avg v(vout) from=240u to=250u
+  let outside = (abs(v(vout) - final) gt 0.005) * time
+  let settle_us = (vecmax(outside) - enabled) * 1e6
+  let error_mV = abs(final - 1.2) * 1000
+  let bias_start_us = bias_up * 1e6
+  echo "settle_us = $&settle_us"
+  echo "error_mV = $&error_mV"
+  echo "bias_start_us = $&bias_start_us"
 
-* found code
-let code = 0
-let code = code + (v(trim0)[length(time)-1] gt 0.6) * 1
-let code = code + (v(trim1)[length(time)-1] gt 0.6) * 2
-let code = code + (v(trim2)[length(time)-1] gt 0.6) * 4
-let code = code + (v(trim3)[length(time)-1] gt 0.6) * 8
-let code = code + (v(trim4)[length(time)-1] gt 0.6) * 16
-let code = code + (v(trim5)[length(time)-1] gt 0.6) * 32
-echo "trim_code = $&code"
-meas tran peak max v(vout) from=10u to=250u
-let overshoot_mV = (peak - final) * 1000
-echo "overshoot_mV = $&overshoot_mV"
+  * found code
+  let code = 0
+  let code = code + (v(trim0)[length(time)-1] gt 0.6) * 1
+  let code = code + (v(trim1)[length(time)-1] gt 0.6) * 2
+  let code = code + (v(trim2)[length(time)-1] gt 0.6) * 4
+  let code = code + (v(trim3)[length(time)-1] gt 0.6) * 8
+  let code = code + (v(trim4)[length(time)-1] gt 0.6) * 16
+  let code = code + (v(trim5)[length(time)-1] gt 0.6) * 32
+  echo "trim_code = $&code"
+  meas tran peak max v(vout) from=10u to=250u
+  let overshoot_mV = (peak - final) * 1000
+  echo "overshoot_mV = $&overshoot_mV"
+end
 .endc
 .end

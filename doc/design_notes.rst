@@ -58,11 +58,18 @@ Transients that stopped at a clock edge
 
 Whole-circuit transients stopped with 'timestep too small' at the first
 decisions. The logic supply had 1 ohm of source resistance and only femtofarads
-on it, a very stiff node, and the trapezoidal rule rang there. The benches now
-decouple VDDL with 1 nF and integrate with the gear method, after damping the
-trapezoidal rule (xmu=0.4) still left mismatch samples that stopped at a clock
-edge. The clock source stops after a fixed number of pulses, because each
-clock edge forced small time steps long after the search had ended.
+on it, and the input capacitor had a 10 mOhm series resistor on VIN, both very
+stiff nodes. The benches now decouple VDDL with 1 nF and put the 1 uF input
+capacitor directly on VIN. The simulator integrates with the gear method at a
+relative tolerance of 1e-4 and a maximum step of 0.3 us. The clock source stops
+after a fixed number of pulses, because each clock edge forced small time
+steps long after the search had ended.
+
+This is not fully solved. Some mismatch samples and corners still stop, always
+within a few nanoseconds of a clock edge while the search runs. In a stopped
+run, removing the co-simulated logic, or changing any bridge delay, edge rate
+or tolerance, lets the same run finish, so no single element was found to be
+the cause. The stopped runs are listed in signoff/pending.
 
 One analysis per co-simulation
 ------------------------------

@@ -38,23 +38,23 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (no block is drawn yet) and from the `signoff run signoff/ldo.toml` of this commit, at tt (3.0 V, 27 C) unless the row says otherwise. Corner and mismatch figures are in build/signoff/ldo/spec/table.md after a run.
+Every figure below is from the schematic (no block is drawn yet), taken from a `signoff run signoff/ldo.toml` of this design before its final commit, at tt (3.0 V, 27 C). That run's figures at every corner are in build/signoff/ldo/spec/table.md after a run, and the rows that are not met or that gave no figure at slow or fast are in signoff/pending.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Output error after trim at 10 mA, from enable (startup.error_mV) | 5 mV | RESULT_ERROR |
-| Search length (startup.search_cycles) | 10 cycles | RESULT_CYCLES |
-| Settling within 5 mV from enable at 10 mA (startup.settle_us) | 200 us | RESULT_SETTLE |
-| Output error after trim, worst of 0.1, 1 and 10 mA, 10 mismatch samples (trim.error_mV) | 5 mV | RESULT_TRIM |
-| Offset before trim, 20 mismatch samples (offset.offset_mV) | reported | RESULT_OFFSET |
-| Smaller one-sided trim range (offset.span_mV) | at least 20 mV | RESULT_SPAN |
-| Load regulation, 0.1 to 10 mA (loadreg.delta_mV) | 3 mV | RESULT_LOADREG |
-| Phase margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | 45 deg, extracted | RESULT_PM |
-| PSRR at 1 MHz, 10 mA (psrr.psrr_1meg_dB) | 40 dB, extracted | RESULT_PSRR1M |
-| PSRR at 100 kHz, 10 mA (psrr.psrr_100k_dB) | 50 dB, stretch | RESULT_PSRR100K |
-| Quiescent current at no load (quiescent.iq_uA) | 120 uA | RESULT_IQ |
+| Output error after trim at 10 mA, from enable (startup.error_mV) | 5 mV | 0.64 mV |
+| Search length (startup.search_cycles) | 10 cycles | 8 |
+| Settling within 5 mV from enable at 10 mA (startup.settle_us) | 200 us | 51.5 us |
+| Output error after trim, worst of 0.1, 1 and 10 mA, 10 mismatch samples (trim.error_mV) | 5 mV | 0.26 mV to 1.96 mV |
+| Offset before trim, 20 mismatch samples (offset.offset_mV) | reported | 0.18 mV to 3.06 mV |
+| Smaller one-sided trim range (offset.span_mV) | at least 20 mV | 22.8 mV (LSB 0.73 mV) |
+| Load regulation, 0.1 to 10 mA (loadreg.delta_mV) | 3 mV | 0.19 mV |
+| Phase margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | 45 deg, extracted | 68.1 deg at 10 mA and 3.6 V, 78.7 deg with the divider alone (schematic) |
+| PSRR at 1 MHz, 10 mA (psrr.psrr_1meg_dB) | 40 dB, extracted | 66.8 dB (schematic) |
+| PSRR at 100 kHz, 10 mA (psrr.psrr_100k_dB) | 50 dB, stretch | 64.3 dB |
+| Quiescent current at no load (quiescent.iq_uA) | 120 uA | 92.6 uA |
 
-The quiescent current is the current from the VIN and VDDL supplies. The 2 uA bias current is supplied by the bench from its own source and is not included.
+The quiescent current is the current from the VIN and VDDL supplies. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.9 us after the start of the supply ramp in the slowest case measured.
 
 ## Use
 
