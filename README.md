@@ -38,7 +38,7 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results at the typical corner
 
-Every figure below is from the schematic (no block is drawn yet), taken from a `signoff run signoff/ldo.toml` of this design before its final commit, at tt (3.0 V, 27 C). That run's figures at every corner are in build/signoff/ldo/spec/table.md after a run, and the rows that are not met or that gave no figure at slow or fast are in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet), taken from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 458 s for the whole CI run on 8 cores), at tt (3.0 V, 27 C). That run's figures at every corner are in build/signoff/ldo/spec/table.md after a run, and the rows that are not met or that gave no figure at slow or fast are in signoff/pending.
 
 | Figure | Limit | Result |
 |---|---|---|
