@@ -1,1 +1,0 @@
-diag.sp: No such file or directory
