@@ -1,25 +1,37 @@
-PYTHON ?= python3
+# the kit's KLayout module lives in the machine's PYTHON_EXE
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PACKAGES = pytest numpy gdstk
 
-.PHONY: all rtl tables startup test signoff blocks clean
+.PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings clean
 
-all: rtl
+all: rtl layout
 
-rtl: build/rtl/trim_sar.vvp
+setup: build/setup.stamp
 
-build/rtl/trim_sar.vvp: rtl/trim_sar.sv
+build/setup.stamp:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+rtl: build/rtl/trim_sar.spice
+
+build/rtl/trim_sar.json: rtl/trim_sar.sv rtl/trim_sar_synth.tcl
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	yosys -q -l build/rtl/synth.log -c rtl/trim_sar_synth.tcl
+
+build/rtl/trim_sar.spice: build/rtl/trim_sar.json scripts/logic_xspice.py
+	$(PYTHON) scripts/logic_xspice.py $< --top trim_sar --out $@
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid
 
-startup: rtl
+startup: setup rtl layout
 	signoff sim signoff/ldo.toml startup --corner tt
 
-test: rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: setup rtl layout
 	signoff run signoff/ldo.toml
 
 blocks:
@@ -27,6 +39,41 @@ blocks:
 	  signoff sim benches/blocks.toml comparator --corner $$corner && \
 	  signoff sim benches/blocks.toml calsw --corner $$corner || exit 1; \
 	done
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.py build/setup.stamp
+	mkdir -p build/layout
+	$(PYTHON) layout/ota.py $@
+
+# start-ups with the clock phase moved in 5 ns steps, none of which may stop
+PHASES = 0.202u,0.207u,0.212u,0.217u,0.222u,0.227u,0.232u,0.237u,0.242u,0.247u,0.252u,0.257u,0.262u,0.267u,0.272u,0.277u,0.282u,0.287u,0.292u,0.297u,0.302u,0.307u,0.312u,0.317u
+
+batch: setup rtl layout
+	for corner in slow fast; do \
+	  signoff sim benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/run_table.py build/batch/slow/spec/batch build/batch/fast/spec/batch \
+	  --figures error_mV,search_cycles,settle_us --out doc/records/startup_batch.csv --note "make batch"
+
+# 60 mismatch samples of the trim at each corner
+samples: setup rtl layout
+	for corner in tt slow fast; do \
+	  signoff sim signoff/ldo.toml trim --corner $$corner --samples 60 --out build/samples/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/run_table.py build/samples/tt/spec/trim build/samples/slow/spec/trim build/samples/fast/spec/trim \
+	  --figures trim_code,error_mV,residual_mV --out doc/records/trim_samples.csv --note "make samples"
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS = slow_cold_high fast_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES = ota_gain offset comparator calsw loadreg stability psrr
+
+crossings: setup rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || echo "$$corner $$bench failed"; \
+	done; done
 
 clean:
 	rm -rf build spec

@@ -1,8 +1,16 @@
 .subckt calsw VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN
 
+* clock gate on vddl
+* the clock keeps running after the search, so it is stopped here while cal is
+* low to keep the shifter from switching in run mode
+xgp1 clkn CLK VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1           ; fast enough at 1.08 v cold
+xgp2 clkn CAL VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1           ; fast enough at 1.08 v cold
+xgn1 clkn CLK gmid GND sg13_hv_nmos w=2u l=0.45u ng=1           ; series pair, twice the inverter width
+xgn2 gmid CAL GND GND sg13_hv_nmos w=2u l=0.45u ng=1            ; series pair, twice the inverter width
+
 * up-shifters
 xcalup VIN VDDL GND CAL calh calb level_up
-xclkup VIN VDDL GND CLK clkh clkb level_up
+xclkup VIN VDDL GND clkn clkb clkh level_up
 
 * gate hold
 xmholdn holdn calh GND GND sg13_hv_nmos w=2u l=0.45u ng=1      ; pulls the hold gate low in a few ns
@@ -45,16 +53,31 @@ xmrunp2 RUN fbd3 runp VIN sg13_hv_pmos w=4u l=0.4u ng=1        ; stage2 enable d
 xmrunn1 RUN calh GND GND sg13_hv_nmos w=2u l=0.45u ng=1        ; run falls at once when cal rises
 xmrunn2 RUN fbd3 GND GND sg13_hv_nmos w=2u l=0.45u ng=1        ; stage2 enable drive
 
-* out1 reset enable, nor(calb, clkb, not valid)
-* the shifter's rising outputs are its fast edges, so the reset ends on clkb rising
-xmvalbn valb VALID GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1    ; logic inverter
-xmvalbp valb VALID VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1       ; logic inverter
+* out1 blanking delay
+* the reset holds out1 at vrep for 80 to 140 ns past the falling clock edge, so
+* the dac settling after a code change and the comparator's reset kick on vrep
+* land on a held out1 and not on the integration
+xrblank clkb blank1 GND rhigh w=1u l=520u                      ; about 1 mohm
+xcblank blank1 GND cap_cmim w=12u l=12u                        ; about 0.2 pf
+xmbl1n blank2 blank1 GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1  ; logic inverter
+xmbl1p blank2 blank1 VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1     ; logic inverter
+xmbl2n clkdb blank2 GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1   ; logic inverter
+xmbl2p clkdb blank2 VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1      ; logic inverter
+
+* decision or falling edge, nor(valid, clkb)
+xmvxp1 vxa VALID VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1         ; series pair
+xmvxp2 vx clkb vxa VIN sg13_hv_pmos w=2u l=0.4u ng=1           ; series pair
+xmvxn1 vx VALID GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1       ; logic nor
+xmvxn2 vx clkb GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1        ; logic nor
+
+* out1 reset enable, nor(calb, clkdb, vx)
+* on from the decision until the delayed falling edge
 xmrstp1 rsta calb VIN VIN sg13_hv_pmos w=3u l=0.4u ng=1        ; stacked three high
-xmrstp2 rstb valb rsta VIN sg13_hv_pmos w=3u l=0.4u ng=1       ; stacked three high
-xmrstp3 rstg clkb rstb VIN sg13_hv_pmos w=3u l=0.4u ng=1       ; stacked three high
+xmrstp2 rstb vx rsta VIN sg13_hv_pmos w=3u l=0.4u ng=1         ; stacked three high
+xmrstp3 rstg clkdb rstb VIN sg13_hv_pmos w=3u l=0.4u ng=1      ; stacked three high
 xmrstn1 rstg calb GND GND sg13_hv_nmos w=1u l=0.45u ng=1       ; sharp switch turn-off
-xmrstn2 rstg valb GND GND sg13_hv_nmos w=1u l=0.45u ng=1       ; sharp switch turn-off
-xmrstn3 rstg clkb GND GND sg13_hv_nmos w=1u l=0.45u ng=1       ; sharp switch turn-off
+xmrstn2 rstg vx GND GND sg13_hv_nmos w=1u l=0.45u ng=1         ; sharp switch turn-off
+xmrstn3 rstg clkdb GND GND sg13_hv_nmos w=1u l=0.45u ng=1      ; sharp switch turn-off
 
 * dummy drive
 xmdumgn dumg rstg GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1     ; logic inverter

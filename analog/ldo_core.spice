@@ -8,10 +8,12 @@ xpass VIN GATE VOUT FBD GND pass
 xcomparator VIN VDDL GND OUT1 VREP CLK CAL DOUT VALID comparator
 xcalsw VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN calsw
 
-* estimated wiring until the core is drawn
-cwout1 OUT1 GND 30f
+* estimated wiring between the blocks until the core is drawn
+* out1 and fba keep only their share outside the ota, whose own wiring
+* comes from its extraction
+cwout1 OUT1 GND 20f
 cwvrep VREP GND 30f
 cwgate GATE GND 200f
-cwfba FBA GND 30f
+cwfba FBA GND 15f
 
 .ends ldo_core

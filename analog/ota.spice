@@ -6,7 +6,10 @@
 * gm of the unit is set by rdeg, so gm1 rz in stage2 is a resistor ratio
 xmc1 A A VIN VIN sg13_hv_pmos w=10u l=2u ng=1
 xmc2 B A S2 S2 sg13_hv_pmos w=40u l=2u ng=4
-xrdeg VIN S2 GND rhigh w=2u l=88u
+* rdeg is 1 um wide like the rz units, drawn in the same direction
+* the narrow strip reads about 3 % higher in sheet value, hence 42.2u and not
+* the 43.1u that equal squares would give
+xrdeg VIN S2 GND rhigh w=1u l=42.2u
 xmc3 A B GND GND sg13_hv_nmos w=4u l=4u ng=1
 xmc4 B B GND GND sg13_hv_nmos w=4u l=4u ng=1
 
@@ -53,36 +56,99 @@ xmdr1 DR B GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmdr3 DR IBIAS GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmdr2 DR DR VIN VIN sg13_hv_pmos w=45u l=4u ng=5
 
-* binary unit sources
-xmu0 D0 DR VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-xmu1 D1 DR VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-xmu2 D2 DR VIN VIN sg13_hv_pmos w=4u l=4u ng=1
-xmu3 D3 DR VIN VIN sg13_hv_pmos w=8u l=4u ng=1
-xmu4 D4 DR VIN VIN sg13_hv_pmos w=16u l=4u ng=2
-xmu5 D5 DR VIN VIN sg13_hv_pmos w=32u l=4u ng=4
-* half unit: twice the length gives half the current in weak inversion
-xmuh DH DR VIN VIN sg13_hv_pmos w=1u l=8u ng=1
-
-* steering against a fixed gate at vsw, so trim needs no complement
+* binary dac from unit cells, each with its own steering pair
+* the pair sits beside its source, so the node between them is a few ff and
+* settles within the blanking after a code change; a shared node across the
+* array took 400 ns to slew at fast, which the integration then saw
 * a high bit sends its current into fr, which lifts out1
 * half goes the other way, into fl, so the search rounds instead of truncating
-xms0a FL TRIM0 D0 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms0b FR VSW D0 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms1a FL TRIM1 D1 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms1b FR VSW D1 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms2a FL TRIM2 D2 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms2b FR VSW D2 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms3a FL TRIM3 D3 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms3b FR VSW D3 VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xms4a FL TRIM4 D4 VIN sg13_hv_pmos w=2u l=0.5u ng=1
-xms4b FR VSW D4 VIN sg13_hv_pmos w=2u l=0.5u ng=1
-xms5a FL TRIM5 D5 VIN sg13_hv_pmos w=4u l=0.5u ng=1
-xms5b FR VSW D5 VIN sg13_hv_pmos w=4u l=0.5u ng=1
-xmsha FR HALF DH VIN sg13_hv_pmos w=1u l=0.5u ng=1
-xmshb FL VSW DH VIN sg13_hv_pmos w=1u l=0.5u ng=1
+* bit 0
+xu0_0 VIN DR VSW TRIM0 FL FR ota_dac_unit
+* bit 1
+xu1_0 VIN DR VSW TRIM1 FL FR ota_dac_unit
+xu1_1 VIN DR VSW TRIM1 FL FR ota_dac_unit
+* bit 2
+xu2_0 VIN DR VSW TRIM2 FL FR ota_dac_unit
+xu2_1 VIN DR VSW TRIM2 FL FR ota_dac_unit
+xu2_2 VIN DR VSW TRIM2 FL FR ota_dac_unit
+xu2_3 VIN DR VSW TRIM2 FL FR ota_dac_unit
+* bit 3
+xu3_0 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_1 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_2 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_3 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_4 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_5 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_6 VIN DR VSW TRIM3 FL FR ota_dac_unit
+xu3_7 VIN DR VSW TRIM3 FL FR ota_dac_unit
+* bit 4
+xu4_0 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_1 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_2 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_3 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_4 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_5 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_6 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_7 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_8 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_9 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_10 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_11 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_12 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_13 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_14 VIN DR VSW TRIM4 FL FR ota_dac_unit
+xu4_15 VIN DR VSW TRIM4 FL FR ota_dac_unit
+* bit 5
+xu5_0 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_1 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_2 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_3 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_4 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_5 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_6 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_7 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_8 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_9 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_10 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_11 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_12 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_13 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_14 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_15 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_16 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_17 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_18 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_19 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_20 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_21 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_22 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_23 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_24 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_25 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_26 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_27 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_28 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_29 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_30 VIN DR VSW TRIM5 FL FR ota_dac_unit
+xu5_31 VIN DR VSW TRIM5 FL FR ota_dac_unit
+* half unit: twice the length gives half the current in weak inversion
+xuh VIN DR VSW HALF FR FL ota_dac_half
 
 * switch reference near half of vddl
 xmsw1 VSW A VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xmsw2 VSW VSW GND GND sg13_hv_nmos w=2u l=4u ng=1
 
 .ends ota
+
+* steering against a fixed gate at vsw, so the select line needs no complement
+.subckt ota_dac_unit VIN DR VSW SEL OFF ON
+xmu D DR VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+xmsa OFF SEL D VIN sg13_hv_pmos w=1u l=0.5u ng=1
+xmsb ON VSW D VIN sg13_hv_pmos w=1u l=0.5u ng=1
+.ends ota_dac_unit
+
+.subckt ota_dac_half VIN DR VSW SEL OFF ON
+xmu D DR VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+xmsa OFF SEL D VIN sg13_hv_pmos w=1u l=0.5u ng=1
+xmsb ON VSW D VIN sg13_hv_pmos w=1u l=0.5u ng=1
+.ends ota_dac_half

@@ -111,10 +111,10 @@ if (trston > tclkrise)
   echo "reset_start_ns = $&rstdelay"
 end
 
-* out1 settling, 50 ns after valid, against the 1 uA pull
+* out1 settling, 50 ns after the reset starts, against the 1 uA pull
 meas tran tvalid when v(valid)=$&halfvin rise=1 td=2.9u
-if (tvalid > 2.9e-6)
-  let tsettle = tvalid + 50e-9
+if (trston > 2.9e-6)
+  let tsettle = trston + 50e-9
   meas tran out1set find v(out1) at=$&tsettle
   meas tran vrepset find v(vrep) at=$&tsettle
   let settle = abs(out1set - vrepset) * 1e3

@@ -1,5 +1,6 @@
 * cell with its input capacitor, logic supply with its decoupling
-vsupply supply 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
+* the supply starts at supply_start, which every bench sets, and ramps to vdd in 1 us
+vsupply supply 0 ac 0 pwl(0 {supply_start} 1u {vdd})
 rsupply supply vin 0.5
 cin vin 0 1u
 vlogic logic 0 {vddl}

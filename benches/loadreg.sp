@@ -1,5 +1,6 @@
 load regulation, run mode at 0.1 and 10 mA
 .param iload=1e-4
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/runmode.inc
 .include $ROOT/analog/ldo_core.spice

@@ -1,5 +1,6 @@
 amplifier offset and trim span at out1 = vrep, loaded by stage2 and the comparator
 .param iload=0
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 
 * calibration state: cal high, clock low, stage2 off
@@ -29,7 +30,7 @@ xota vin 0 ibias ref fba out1 ibout trim0 trim1 trim2 trim3 trim4 trim5 half ota
 xstage2 vin 0 out1 gate ibout run vrep stage2
 xcomparator vin vddl 0 out1 vrep clk cal dout valid comparator
 rgate vin gate 100k
-cwout1 out1 0 30f
+cwout1 out1 0 20f
 cwvrep vrep 0 30f
 
 * servo that holds out1 at vrep, bounded to 60 mV so no far solution exists

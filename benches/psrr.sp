@@ -1,5 +1,6 @@
 supply rejection, run mode
 .param iload=1e-2
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/runmode.inc
 .include $ROOT/analog/ldo_core.spice

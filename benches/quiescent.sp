@@ -1,16 +1,18 @@
-quiescent current at no load after the search, output started at 1.2 V
+quiescent current and clock ripple at no load after the search, output started at 1.2 V
 .param iload=0
 .param enable_at=2.6u
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
-.include $ROOT/benches/trim_sar_cosim.spice
+.include $ROOT/build/rtl/trim_sar.spice
+.include $ROOT/benches/trim_sar_logic.spice
 
 xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
-xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_cosim
+xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_logic
 .ic v(vout)=1.2 v(esr)=1.2
 
-* clock and enable through kit cells, the clock stopped after the search
-vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
+* clock and enable through kit cells, the 1 mhz clock running through the window
+vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u)
 rclock clock_source clock_in 1k
 xbclock clk clock_in vddl 0 sg13g2_buf_2
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
@@ -36,6 +38,12 @@ if finished
   let vout_span_mV = (window_high - window_low) * 1000
   echo "iq_uA = $&iq_uA"
   echo "vout_span_mV = $&vout_span_mV"
+
+  * ripple at the clock, over the last ten cycles
+  meas tran ripple_high max v(vout) from=490u to=500u
+  meas tran ripple_low min v(vout) from=490u to=500u
+  let ripple_uV = (ripple_high - ripple_low) * 1e6
+  echo "ripple_uV = $&ripple_uV"
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 loop gain by injection at fba, run mode
 .param iload=1e-2
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/runmode.inc
 

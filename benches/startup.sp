@@ -1,15 +1,17 @@
-start-up from enable, whole circuit with the trim search in co-simulation
+start-up from the supply ramp and enable, whole circuit with the synthesised trim logic
 .param iload=1e-2
 .param period=1u
 .param clock_delay=0.25u
+.param supply_start=0
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
-.include $ROOT/benches/trim_sar_cosim.spice
+.include $ROOT/build/rtl/trim_sar.spice
+.include $ROOT/benches/trim_sar_logic.spice
 
 * the supply ramps up in the first microsecond, enable follows once the bias cell has started
 .param enable_at=2.6u
 xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
-xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_cosim
+xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_logic
 
 * clock and enable through kit cells
 * the clock stops after a fixed count of pulses, well after the search has
@@ -35,7 +37,7 @@ if finished
   * search length in clock cycles
   meas tran enabled when v(en)=0.6 rise=1
   meas tran readied when v(ready)=0.6 rise=1
-  let first_edge = 0.25u
+  meas tran first_edge when v(clk)=0.6 rise=1
   let clock_period = 1u
   let search_cycles = floor((readied - first_edge) / clock_period) - floor((enabled - first_edge) / clock_period)
   echo "search_cycles = $&search_cycles"
@@ -59,6 +61,21 @@ if finished
   let code = code + (v(trim4)[length(time)-1] gt 0.6) * 16
   let code = code + (v(trim5)[length(time)-1] gt 0.6) * 32
   echo "trim_code = $&code"
+  * lag tail after the loop closes, fitted as one exponential through three
+  * equally spaced averages
+  meas tran tail1 avg v(vout) from=140u to=150u
+  meas tran tail2 avg v(vout) from=190u to=200u
+  meas tran tail3 avg v(vout) from=240u to=250u
+  let ratio = (tail2 - tail3) / (tail1 - tail2)
+  if ratio gt 0 and ratio lt 1
+    let tail_tau_us = 50 / ln(1 / ratio)
+    let settled = tail3 - (tail2 - tail3) * ratio / (1 - ratio)
+    let tail_mV = abs(tail3 - settled) * 1000
+    let settled_error_mV = abs(settled - 1.2) * 1000
+    echo "tail_tau_us = $&tail_tau_us"
+    echo "tail_mV = $&tail_mV"
+    echo "settled_error_mV = $&settled_error_mV"
+  end
   meas tran peak max v(vout) from=10u to=250u
   let overshoot_mV = (peak - final) * 1000
   echo "overshoot_mV = $&overshoot_mV"

@@ -1,18 +1,27 @@
-trim search with mismatch, then run mode read at 10, 1 and 0.1 mA in the same transient
+trim search with mismatch in transient, then the found code held in run mode at 10, 1 and 0.1 mA
 .param iload=1e-2
 .param enable_at=2.6u
+.param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
-.include $ROOT/benches/trim_sar_cosim.spice
+.include $ROOT/build/rtl/trim_sar.spice
+.include $ROOT/benches/trim_sar_logic.spice
 
-xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
-xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_cosim
-
-* the fixture's 10 mA less this schedule, in amperes as volts, gives 10, 1 and 0.1 mA
-* each level is held for more than two lag time constants at slow, where the
-* tail from the charge at the current limit is longest
-vschedule schedule 0 pwl(0 0 400u 0 401u -9m 800u -9m 801u -9.9m 1200u -9.9m)
-bsteps vout 0 i = v(schedule) * tanh(v(vout) / 0.05)
+* the core's logic inputs follow the logic during the search; once hold is set,
+* they carry the found code in run mode for the operating points
+.param hold=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=0
+xcore vin vddl 0 ibias ref clk_core cal_core half_core trim0_core trim1_core trim2_core trim3_core trim4_core trim5_core dout vout ldo_core
+xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_logic
+bclk clk_core 0 v = (1 - {hold}) * v(clk)
+bcal cal_core 0 v = (1 - {hold}) * v(cal)
+bhalf half_core 0 v = (1 - {hold}) * v(half)
+btrim0 trim0_core 0 v = (1 - {hold}) * v(trim0) + {hold * code0 * vddl}
+btrim1 trim1_core 0 v = (1 - {hold}) * v(trim1) + {hold * code1 * vddl}
+btrim2 trim2_core 0 v = (1 - {hold}) * v(trim2) + {hold * code2 * vddl}
+btrim3 trim3_core 0 v = (1 - {hold}) * v(trim3) + {hold * code3 * vddl}
+btrim4 trim4_core 0 v = (1 - {hold}) * v(trim4) + {hold * code4 * vddl}
+btrim5 trim5_core 0 v = (1 - {hold}) * v(trim5) + {hold * code5 * vddl}
+.nodeset v(vout)=1.2 v(xcore.fbd)=0.6 v(xcore.fba)=0.6 v(xcore.out1)=0.8 v(xcore.gate)={vdd-1}
 
 * clock and enable through kit cells, the clock stopped after the search
 vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
@@ -24,33 +33,51 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(vout) v(ref) v(xcore.fba) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1u 1200u 0 0.3u
+save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 1u 15u 0 0.3u
 * a transient that stopped early prints no figure
-let finished = time[length(time) - 1] ge 1199e-6
+let finished = time[length(time) - 1] ge 14.9e-6
 if finished
   meas tran readied when v(ready)=0.6 rise=1
 
   * found code
   let last = length(time) - 1
-  let code = (v(trim0)[last] gt 0.6) + 2 * (v(trim1)[last] gt 0.6) + 4 * (v(trim2)[last] gt 0.6)
-  let code = code + 8 * (v(trim3)[last] gt 0.6) + 16 * (v(trim4)[last] gt 0.6) + 32 * (v(trim5)[last] gt 0.6)
+  let bit0 = v(trim0)[last] gt 0.6
+  let bit1 = v(trim1)[last] gt 0.6
+  let bit2 = v(trim2)[last] gt 0.6
+  let bit3 = v(trim3)[last] gt 0.6
+  let bit4 = v(trim4)[last] gt 0.6
+  let bit5 = v(trim5)[last] gt 0.6
+  let code = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4 + 32 * bit5
   echo "trim_code = $&code"
 
-  * output at the end of each load window
-  meas tran heavy avg v(vout) from=390u to=400u
-  meas tran medium avg v(vout) from=790u to=800u
-  meas tran light avg v(vout) from=1190u to=1200u
-  let e1 = abs(heavy - 1.2)
-  let e2 = abs(medium - 1.2)
-  let e3 = abs(light - 1.2)
+  * the code held in run mode, read at each load from an operating point
+  alterparam hold = 1
+  alterparam code0 = $&bit0
+  alterparam code1 = $&bit1
+  alterparam code2 = $&bit2
+  alterparam code3 = $&bit3
+  alterparam code4 = $&bit4
+  alterparam code5 = $&bit5
+  alterparam iload = 1e-2
+  reset
+  op
+  alterparam iload = 1e-3
+  reset
+  op
+  alterparam iload = 1e-4
+  reset
+  op
+
+  let e1 = abs(op1.v(vout) - 1.2)
+  let e2 = abs(op2.v(vout) - 1.2)
+  let e3 = abs(op3.v(vout) - 1.2)
   let worst = e1 * (e1 ge e2) * (e1 ge e3) + e2 * (e2 gt e1) * (e2 ge e3) + e3 * (e3 gt e1) * (e3 gt e2)
   let error_mV = worst * 1000
   echo "error_mV = $&error_mV"
 
   * amplifier offset left after the trim, at 1 mA
-  meas tran residual avg v(xcore.fba) from=790u to=800u
-  let residual_mV = abs(residual - v(ref)[last]) * 1000
+  let residual_mV = abs(op2.v(xcore.fba) - op2.v(ref)) * 1000
   echo "residual_mV = $&residual_mV"
 end
 .endc

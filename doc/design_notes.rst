@@ -56,24 +56,58 @@ starting guesses for VOUT, FBA, OUT1 and GATE.
 Transients that stopped at a clock edge
 ---------------------------------------
 
-Whole-circuit transients stopped with 'timestep too small' at the first
-decisions. The logic supply had 1 ohm of source resistance and only femtofarads
-on it, and the input capacitor had a 10 mOhm series resistor on VIN, both very
-stiff nodes. The benches now decouple VDDL with 1 nF and put the 1 uF input
-capacitor directly on VIN. The simulator integrates with the gear method at a
-relative tolerance of 1e-4 and a maximum step of 0.3 us. The clock source stops
-after a fixed number of pulses, because each clock edge forced small time
-steps long after the search had ended.
+Whole-circuit transients stopped with 'timestep too small' within a few
+nanoseconds of a clock edge. Every stop had the same signature: the first step
+after the edge failed its Newton solve, and so did every smaller step down to
+the minimum. Two elements were found to cause it, each with a deck of a few
+lines that still stops.
 
-This is not fully solved. Some mismatch samples and corners still stop, always
-within a few nanoseconds of a clock edge while the search runs. In a stopped
-run, removing the co-simulated logic, or changing any bridge delay, edge rate
-or tolerance, lets the same run finish, so no single element was found to be
-the cause. The stopped runs are listed in signoff/pending.
+The first was the input bridge of the co-simulated logic. Its two thresholds
+were equal, so while an edge crossed the threshold the bridge's digital output
+flipped between Newton iterations and no step size could converge. These are
+the stops that ngspice reports as 'cause unrecorded'. Fast trim sample 6
+stopped at 8.75 us in this way, and the same deck with a band from 0.4 to 0.6
+of VDDL between the thresholds finishes.
 
-One analysis per co-simulation
-------------------------------
+The second appeared when the logic was first simulated as the synthesised
+netlist on the kit's standard cells. A single sg13g2_dfrbpq_1 wired as a toggle,
+on an ideal supply and clock, stopped in 8 of 12 runs with the clock phase moved
+in 5 ns steps at ss and -40 C, and in none at tt and 27 C. The node named in
+the stop is the inner node of the flip-flop's stacked NMOS pair. Such nodes float
+when both devices are off and are pumped past the rails by the clock (the
+matching PMOS stack node sat at 1.27 V on a 1.08 V supply). With the logic on
+the kit's cells every whole-circuit trim run stopped, at every corner. The node
+that ngspice names is the first node of the matrix (vin or vddl), whatever
+the cause, so it does not point at the element.
 
-An operating point after the search transient restarts d_cosim, which then
-reports no ports and voids the run. The trim bench therefore reads its three
-loads in the same transient as the search.
+The logic is now the synthesised netlist of rtl/trim_sar.sv on Yosys's own
+gates, written by scripts/logic_xspice.py as XSPICE digital models, with the
+banded input bridge. The analog side sees it through the kit's buffers, as
+before. Being native to ngspice, it also allows operating points after the
+search transient, which d_cosim did not, so the trim bench reads its three
+loads from operating points with the found code held. The batch recorded in
+doc/records/startup_batch.csv (``make batch``) is the measure of this remedy.
+
+Start-up from a charged operating point
+---------------------------------------
+
+The supply source gave its full DC value to the operating point and its ramp
+from zero to the transient, so the start-up began with every node charged and
+VIN collapsing into the input capacitor. The fixture now starts the supply at
+supply_start, which the start-up benches set to zero and the others to vdd.
+
+Trim decisions spoilt by the code change
+----------------------------------------
+
+With the drawn ota, some mismatch samples trimmed to a code six LSB from the
+null (slow sample 3 found 40 where operating points put the null at 34). The
+OUT1 reset ended at the falling clock edge, the instant at which the logic
+changed the code and the comparator's reset kicked VREP. The shared drain node
+of each DAC bit carried about 430 fF of wiring across the array, so after a
+code change it slewed at the bit's own current for about 400 ns (fast sample
+3), and the integration on OUT1 saw a bit missing for most of its window.
+Every unit now has its own steering pair beside it, so the node between them is
+small, and calsw holds OUT1 at VREP past the falling edge through an RC delay
+on rhigh and a MIM capacitor, which also covers the VREP kick. The calsw block
+bench (``make blocks``) measures the hold at 113 ns at tt, 141 ns at slow and
+78 ns at fast.
