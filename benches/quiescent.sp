@@ -12,7 +12,10 @@ xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_
 .ic v(vout)=1.2 v(esr)=1.2
 
 * clock and enable through kit cells, the 1 mhz clock running through the window
-vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u)
+* it pauses between the search and the window only to save time steps, since
+* after the search it reaches nothing but the gates that cal holds closed
+vclock clock_search 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
+vclockw clock_source clock_search pulse(0 {vddl} 440.25u 5n 5n 495n 1u 60)
 rclock clock_source clock_in 1k
 xbclock clk clock_in vddl 0 sg13g2_buf_2
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
@@ -28,20 +31,28 @@ let finished = time[length(time) - 1] ge 499e-6
 if finished
   meas tran readied when v(ready)=0.6 rise=1
 
-  * the window starts some four lag time constants after the loop closes, so
-  * the output capacitor no longer carries a share of the supply current
+  * window well after the loop closes
   meas tran supply_current avg i(vsupply) from=450u to=500u
   meas tran logic_current avg i(vlogic) from=450u to=500u
   meas tran window_high max v(vout) from=450u to=500u
   meas tran window_low min v(vout) from=450u to=500u
-  let iq_uA = -(supply_current + logic_current) * 1e6
+  * the output still settles by a fraction of a millivolt in the window, and
+  * the current into the output capacitor that this takes is not quiescent
+  meas tran window_start avg v(vout) from=450u to=451u
+  meas tran window_end avg v(vout) from=499u to=500u
+  let cout_current = 1e-6 * (window_end - window_start) / 49e-6
+  let iq_uA = -(supply_current + logic_current + cout_current) * 1e6
   let vout_span_mV = (window_high - window_low) * 1000
   echo "iq_uA = $&iq_uA"
   echo "vout_span_mV = $&vout_span_mV"
 
-  * ripple at the clock, over the last ten cycles
-  meas tran ripple_high max v(vout) from=490u to=500u
-  meas tran ripple_low min v(vout) from=490u to=500u
+  * ripple at the clock over the last ten cycles, with the settling drift removed
+  meas tran early avg v(vout) from=490u to=495u
+  meas tran late avg v(vout) from=495u to=500u
+  let slope = (late - early) / 5e-6
+  let detrended = v(vout) - slope * (time - 495e-6)
+  meas tran ripple_high max detrended from=490u to=500u
+  meas tran ripple_low min detrended from=490u to=500u
   let ripple_uV = (ripple_high - ripple_low) * 1e6
   echo "ripple_uV = $&ripple_uV"
 end

@@ -11,10 +11,10 @@ xpass vin gate vout fbd 0 pass
 xcomparator vin vddl 0 ampout vrep clk cal dout valid comparator
 xcalsw vin vddl 0 cal clk valid gate fbd fbsw ref ampout vrep run calsw
 vinject fba fbsw dc 0 ac 1
-cwout1 ampout 0 30f
+cwout1 ampout 0 20f
 cwvrep vrep 0 30f
 cwgate gate 0 200f
-cwfba fba 0 30f
+cwfba fba 0 15f
 .nodeset v(vout)=1.2 v(fbd)=0.6 v(fba)=0.6 v(fbsw)=0.6 v(ampout)=0.8 v(gate)={vdd-1} v(run)={vdd} v(vrep)=0.8 v(xota.a)={vdd-0.8} v(xota.b)=0.77
 
 .control

@@ -273,14 +273,18 @@ class Channel:
     points: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
 
-    # private nodes are short, so they all share the track next to the devices
+    # private nodes are short, so they all share one track, which is put
+    # between fl and fr to keep their coupling down
     def plan(self, nets):
-        shared = [net for net in nets if not private(net)]
-        for n, net in enumerate(shared):
+        order = [net for net in nets if not private(net)]
+        if len(order) < len(nets):
+            order.insert(order.index("FR") if "FR" in order else len(order), "")
+        for n, net in enumerate(order):
             self.tracks[net] = snap(self.bottom + TRACK_PITCH / 2 + n * TRACK_PITCH)
         for net in nets:
             if private(net):
-                self.tracks[net] = snap(self.bottom + TRACK_PITCH / 2 + len(shared) * TRACK_PITCH)
+                self.tracks[net] = self.tracks[""]
+        self.tracks.pop("", None)
 
     @property
     def top(self):
