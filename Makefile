@@ -54,7 +54,7 @@ batch: setup rtl layout
 	  signoff sim benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/run_table.py build/batch/slow/spec/batch build/batch/fast/spec/batch \
-	  --figures error_mV,search_cycles,settle_us --out doc/records/startup_batch.csv --note "make batch"
+	  --figures error_mV,search_cycles,settle_us,tail_mV,tail_tau_us,settled_error_mV --out doc/records/startup_batch.csv --note "make batch"
 
 # 60 mismatch samples of the trim at each corner
 samples: setup rtl layout

@@ -86,7 +86,13 @@ banded input bridge. The analog side sees it through the kit's buffers, as
 before. Being native to ngspice, it also allows operating points after the
 search transient, which d_cosim did not, so the trim bench reads its three
 loads from operating points with the found code held. The batch recorded in
-doc/records/startup_batch.csv (``make batch``) is the measure of this remedy.
+doc/records/startup_batch.csv (``make batch``) is the measure of this remedy:
+24 start-ups at slow and 24 at fast, with the clock phase moved from 0.202 us
+to 0.317 us in 5 ns steps, all finished, each with an 8-cycle search. That
+batch ran before the DAC was redrawn as unit cells (below), with the same
+logic, bridges and integration settings. The trim runs since, 10 samples a
+corner in CI and 60 a corner in doc/records/trim_samples.csv, are the check
+on the redrawn DAC.
 
 Start-up from a charged operating point
 ---------------------------------------
@@ -111,3 +117,17 @@ small, and calsw holds OUT1 at VREP past the falling edge through an RC delay
 on rhigh and a MIM capacitor, which also covers the VREP kick. The calsw block
 bench (``make blocks``) measures the hold at 113 ns at tt, 141 ns at slow and
 78 ns at fast.
+
+Quiescent current that carried the lag tail
+-------------------------------------------
+
+With the 1 MHz clock kept running, the quiescent bench read 108.4 uA at tt and
+a clock ripple of 142 uV. Both came from the lag tail, not from the clock. The
+output was still rising by 0.73 mV over the 50 us window, which takes about
+15 uA into the 1 uF output capacitor and reads as a drift of 145 uV over the
+last ten cycles. The bench now subtracts the output capacitor's current, worked
+out from the output's rise over the window, and removes the straight-line drift
+before it takes the ripple's peak to peak. The same run then gives 93.8 uA and
+2 uV. The clock now stops between the search and the window and runs through
+the window only, because after the search it reaches nothing but the gates that
+CAL holds closed, and every edge costs time steps.
