@@ -37,25 +37,36 @@ Every analog block is a hand-written SPICE subcircuit on sg13_hv devices, rhigh 
 
 The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the supplies (0.5 ohm and 1 uF at VIN, VDDL decoupled with 1 nF), the 2 uA bias, the reference behind 1 kohm and the output capacitor with a load that collapses below 0.2 V. benches/trim_sar_logic.spice wraps the generated logic netlist with its output buffers. The supply starts at zero and ramps in the start-up benches, and starts at its full value in the others.
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (no block is drawn yet), taken from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 458 s for the whole CI run on 8 cores), at tt (3.0 V, 27 C). That run's figures at every corner are in build/signoff/ldo/spec/table.md after a run, and the rows that are not met or that gave no figure at slow or fast are in signoff/pending.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 1189 s for the whole CI run on 8 cores). The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
 
-| Figure | Limit | Result |
-|---|---|---|
-| Output error after trim at 10 mA, from enable (startup.error_mV) | 5 mV | 0.64 mV |
-| Search length (startup.search_cycles) | 10 cycles | 8 |
-| Settling within 5 mV from enable at 10 mA (startup.settle_us) | 200 us | 51.5 us |
-| Output error after trim, worst of 0.1, 1 and 10 mA, 10 mismatch samples (trim.error_mV) | 5 mV | 0.26 mV to 1.96 mV |
-| Offset before trim, 20 mismatch samples (offset.offset_mV) | reported | 0.18 mV to 3.06 mV |
-| Smaller one-sided trim range (offset.span_mV) | at least 20 mV | 22.8 mV (LSB 0.73 mV) |
-| Load regulation, 0.1 to 10 mA (loadreg.delta_mV) | 3 mV | 0.19 mV |
-| Phase margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | 45 deg, extracted | 68.1 deg at 10 mA and 3.6 V, 78.7 deg with the divider alone (schematic) |
-| PSRR at 1 MHz, 10 mA (psrr.psrr_1meg_dB) | 40 dB, extracted | 66.8 dB (schematic) |
-| PSRR at 100 kHz, 10 mA (psrr.psrr_100k_dB) | 50 dB, stretch | 64.3 dB |
-| Quiescent current at no load (quiescent.iq_uA) | 120 uA | 92.6 uA |
+| Row (figure) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| regulates (startup.error_mV) | at most 5 mV | 0.82 | 3.10 | 0.15 |
+| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.72 to 3.10 | |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.20 to 0.82 | 0.35 to 1.44 in the 6 runs that finished, 4 stopped | 0.16 to 1.21 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.10 to 0.33 | 0.02 to 0.21 in the 6 runs that finished, 4 stopped | 0.04 to 0.51 |
+| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.05 to 4.57 | 0.04 to 4.42 | 0.06 to 4.80 |
+| trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.1 to 84.0 | 65.9 to 84.4 | 74.4 to 83.4 |
+| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 78.7 to 79.1 | 81.7 to 81.9 | 75.6 to 76.3 |
+| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 52.7 | 49.4 | 55.4 |
+| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 61.3 | 57.1 | 60.3 |
+| load_regulation (loadreg.delta_mV) | at most 3 mV | 0.20 | 0.65 | 0.33 |
+| search_cycles (startup.search_cycles) | at most 10 | 8 | 8 | 8 |
+| settling (startup.settle_us) | at most 200 us | 49.8 | 80.4 | 36.4 |
+| bias_start (startup.bias_start_us) | at most 3 us | 1.20 | 1.51 | 1.05 |
+| lag_tail at 250 us (startup.tail_mV) | at most 2.5 mV | 0.41 (time constant 116 us) | 2.15 (188 us) | 0.08 (68 us) |
+| settled_error (startup.settled_error_mV) | at most 5 mV | 0.41 | 0.95 | 0.23 |
+| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.41 | 1.00 | 0.23 |
+| quiescent at no load (quiescent.iq_uA) | at most 120 uA | 93.8 | | |
+| quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0.73 | | |
+| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 2 | | |
 
-The quiescent current is the current from the VIN and VDDL supplies. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.9 us after the start of the supply ramp in the slowest case measured.
+The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.51 us after the start of the supply ramp in the slowest case of that run.
+
+The drawn ota passes `signoff run signoff/ota.toml` (SIGNOFF PASS in the same CI run): DRC clean, LVS matched, 33357 um2, open-loop gain 80.2 dB at tt, 81.7 dB at slow and 75.3 dB at fast on the extraction, and the planted layout fault caught by LVS.
 
 ## Use
 
@@ -90,7 +101,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
+signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. Four of the ten slow trim runs still stop with 'timestep too small', so trim_error and trim_residual have no slow figure, and the 60-sample trim record in doc/records/trim_samples.csv is incomplete. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
 
 ## Design notes
 
