@@ -101,7 +101,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. Four of the ten slow trim runs still stop with 'timestep too small', so trim_error and trim_residual have no slow figure, and the 60-sample trim record in doc/records/trim_samples.csv is incomplete. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
+signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. Four of the ten slow trim runs still stop with 'timestep too small', so trim_error and trim_residual have no slow figure, and the 60-sample trim record in doc/records/trim_samples.csv is complete at tt only. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
 
 ## Design notes
 
