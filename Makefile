@@ -70,10 +70,12 @@ CROSSING_BENCHES = ota_gain offset comparator calsw loadreg stability psrr
 
 crossings: setup rtl layout
 	mkdir -p build/crossings
+	failed=""; \
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench \
-	    > build/crossings/$$corner.$$bench.log 2>&1 || echo "$$corner $$bench failed"; \
-	done; done
+	    > build/crossings/$$corner.$$bench.log 2>&1 || failed="$$failed $$corner.$$bench"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build spec
