@@ -34,9 +34,11 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1u 15u 0 0.3u
+* ready rises at about 10.75 us, eight clock cycles after the enable; the
+* transient ends 0.75 us later, as the code is held from then on
+tran 1u 11.5u 0 0.3u
 * a transient that stopped early prints no figure
-let finished = time[length(time) - 1] ge 14.9e-6
+let finished = time[length(time) - 1] ge 11.4e-6
 if finished
   meas tran readied when v(ready)=0.6 rise=1
 
