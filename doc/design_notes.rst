@@ -94,6 +94,41 @@ logic, bridges and integration settings. The trim runs since, 10 samples a
 corner in CI and 60 a corner in doc/records/trim_samples.csv, are the check
 on the redrawn DAC.
 
+With the redrawn DAC, 4 of the 10 slow trim runs of CI still stopped: samples 4,
+5 and 7 at the rising clock edge at 2.25 us, before the enable, and sample 8 at
+the falling edge at 7.75 us. The search for the element was made on copies of
+those decks, 10 slow samples a case, in build/ (not kept), and gave these
+counts of stopped runs:
+
+- the same stops with itl4 = 50, with KLU in place of the default solver, with
+  VDDL at 1.32 V, at 27 C, with the tt models for the hv devices and with the
+  supply at 3.0 V; trap integration stopped 3 of 10;
+- a clock without breakpoints (tanh edges from a B-source) stopped 8 of 10,
+  all before the enable, and 9 of 10 with the logic replaced by its reset
+  outputs on ideal sources, so the XSPICE logic and its bridges are not the
+  cause; ideal resistors, ideal capacitors, an ideal level shifter and an ideal
+  clock buffer did not change it either;
+- with both the comparator and calsw removed, 0 of 10; with either one left in,
+  8 or 9 of 10; with calsw cut down to its clock gate and two level shifters,
+  1 of 10. The stops need the clocked gates of these two blocks, and the
+  count fell as gates were taken out, so no single device was found;
+- every stop followed a long step that reached a clock edge (with the
+  breakpoint-free clock the steps grew to 66 ns and more in the quiet spans),
+  and no smaller step recovered, down to the minimum.
+
+ngspice's truncation-error test scales each capacitor's allowed error by
+max(|charge|, chgtol), and its default chgtol of 1e-14 C is more than the few
+femtofarads of a logic node ever hold, so the test did not see those nodes
+and let the steps run long. With chgtol at 1e-16 C the 10 slow trim runs all
+finished (1 of 10 stopped at 1e-15 C), with trim codes, errors and residuals
+equal to the last digit to those of the runs that had finished before (four tt
+samples, and slow sample 4 finished with trap). The price is CPU: a tt trim run
+takes about 310 s in place of 165 s. The breakpoint-free clock still stops 6 of
+10 runs with this setting, so the remedy depends on the clock source's
+breakpoints at its edges, which the pulse sources of every bench give; why the
+smaller steps never recover was not found. The measure of the remedy is the
+batch and the 60-sample record, both run again with it.
+
 Start-up from a charged operating point
 ---------------------------------------
 
