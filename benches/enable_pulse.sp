@@ -1,6 +1,6 @@
 short enable pulse with cz discharged, then the full search, the found code held in run mode at 10 mA
 .param iload=1e-2
-.param enable_at=2.6u
+.param enable_at=0.6u
 .param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
@@ -23,9 +23,10 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 1u 19u 0 0.3u
+* the second search ends at about 12.75 us
+tran 1u 13.1u 0 0.3u
 * a transient that stopped early prints no figure
-let finished = time[length(time) - 1] ge 18.9e-6
+let finished = time[length(time) - 1] ge 13.0e-6
 if finished
   meas tran readied when v(ready)=0.6 rise=1
   let search_end_us = readied * 1e6

@@ -1,6 +1,6 @@
 trim search with mismatch in transient, then the found code held in run mode at 10, 1 and 0.1 mA
 .param iload=1e-2
-.param enable_at=2.6u
+.param enable_at=0.6u
 .param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
@@ -20,11 +20,12 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 .control
 set num_threads=1
 save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-* ready rises at about 10.75 us, eight clock cycles after the enable; the
-* transient ends 0.75 us later, as the code is held from then on
-tran 1u 11.5u 0 0.3u
+* the enable comes 0.35 us after the first rising clock edge, and ready rises at
+* the falling edge at 8.75 us, eight clock cycles later; the transient ends
+* 0.35 us after it, as the code is held from then on
+tran 1u 9.1u 0 0.3u
 * a transient that stopped early prints no figure
-let finished = time[length(time) - 1] ge 11.4e-6
+let finished = time[length(time) - 1] ge 9.0e-6
 if finished
   meas tran readied when v(ready)=0.6 rise=1
 
