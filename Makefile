@@ -50,19 +50,23 @@ build/layout/ota.gds: layout/ota.py build/setup.stamp
 PHASES = 0.202u,0.207u,0.212u,0.217u,0.222u,0.227u,0.232u,0.237u,0.242u,0.247u,0.252u,0.257u,0.262u,0.267u,0.272u,0.277u,0.282u,0.287u,0.292u,0.297u,0.302u,0.307u,0.312u,0.317u
 
 batch: setup rtl layout
+	failed=""; \
 	for corner in slow fast; do \
-	  signoff sim benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || exit 1; \
-	done
+	  signoff sim benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || failed="$$failed $$corner"; \
+	done; \
 	$(PYTHON) scripts/run_table.py build/batch/slow/spec/batch build/batch/fast/spec/batch \
-	  --figures error_mV,search_cycles,settle_us,tail_mV,tail_tau_us,settled_error_mV --out doc/records/startup_batch.csv --note "make batch"
+	  --figures error_mV,search_cycles,settle_us,tail_mV,tail_tau_us,settled_error_mV --out doc/records/startup_batch.csv --note "make batch" || exit 1; \
+	if [ -n "$$failed" ]; then echo "runs failed at:$$failed (recorded in doc/records/startup_batch.csv)"; exit 1; fi
 
 # 60 mismatch samples of the trim at each corner
 samples: setup rtl layout
+	failed=""; \
 	for corner in tt slow fast; do \
-	  signoff sim signoff/ldo.toml trim --corner $$corner --samples 60 --out build/samples/$$corner || exit 1; \
-	done
+	  signoff sim signoff/ldo.toml trim --corner $$corner --samples 60 --out build/samples/$$corner || failed="$$failed $$corner"; \
+	done; \
 	$(PYTHON) scripts/run_table.py build/samples/tt/spec/trim build/samples/slow/spec/trim build/samples/fast/spec/trim \
-	  --figures trim_code,error_mV,residual_mV --out doc/records/trim_samples.csv --note "make samples"
+	  --figures trim_code,error_mV,residual_mV --out doc/records/trim_samples.csv --note "make samples" || exit 1; \
+	if [ -n "$$failed" ]; then echo "runs failed at:$$failed (recorded in doc/records/trim_samples.csv)"; exit 1; fi
 
 # each block's shortest bench at the crossings of the ranges
 CROSSINGS = slow_cold_high fast_hot_low ss_bcs ff_wcs
