@@ -100,34 +100,49 @@ the falling edge at 7.75 us. The search for the element was made on copies of
 those decks, 10 slow samples a case, in build/ (not kept), and gave these
 counts of stopped runs:
 
-- the same stops with itl4 = 50, with KLU in place of the default solver, with
-  VDDL at 1.32 V, at 27 C, with the tt models for the hv devices and with the
-  supply at 3.0 V; trap integration stopped 3 of 10;
+- on the CI decks, itl4 = 50 gave the same four stops at the same instants,
+  and trap integration stopped 3 of 10;
 - a clock without breakpoints (tanh edges from a B-source) stopped 8 of 10,
   all before the enable, and 9 of 10 with the logic replaced by its reset
   outputs on ideal sources, so the XSPICE logic and its bridges are not the
   cause; ideal resistors, ideal capacitors, an ideal level shifter and an ideal
-  clock buffer did not change it either;
+  clock buffer left 8 to 10 of 10, and so did KLU in place of the default
+  solver and VDDL at 1.32 V (7 of 10 at 27 C);
 - with both the comparator and calsw removed, 0 of 10; with either one left in,
   8 or 9 of 10; with calsw cut down to its clock gate and two level shifters,
   1 of 10. The stops need the clocked gates of these two blocks, and the
   count fell as gates were taken out, so no single device was found;
+- with the logic on ideal sources and the comparator and the blanking removed
+  (10 of 10), the tt models, the
+  whole tt corner, a 3.0 V supply, trap, first-order gear and a 50 ns maximum
+  step each still stopped 10 of 10;
 - every stop followed a long step that reached a clock edge (with the
   breakpoint-free clock the steps grew to 66 ns and more in the quiet spans),
   and no smaller step recovered, down to the minimum.
 
 ngspice's truncation-error test scales each capacitor's allowed error by
 max(|charge|, chgtol), and its default chgtol of 1e-14 C is more than the few
-femtofarads of a logic node ever hold, so the test did not see those nodes
-and let the steps run long. With chgtol at 1e-16 C the 10 slow trim runs all
-finished (1 of 10 stopped at 1e-15 C), with trim codes, errors and residuals
-equal to the last digit to those of the runs that had finished before (four tt
-samples, and slow sample 4 finished with trap). The price is CPU: a tt trim run
-takes about 310 s in place of 165 s. The breakpoint-free clock still stops 6 of
-10 runs with this setting, so the remedy depends on the clock source's
-breakpoints at its edges, which the pulse sources of every bench give; why the
-smaller steps never recover was not found. The measure of the remedy is the
-batch and the 60-sample record, both run again with it.
+femtofarads of a logic node ever hold, so the test does not see those nodes and
+lets the steps run long. Tightening chgtol was tried as the remedy and is not
+kept:
+
+- at 1e-16 C the same 10 slow trim decks all finished (1 of 10 stopped at
+  1e-15 C), with trim codes, errors and residuals equal to the last printed
+  digit to those of the runs that had finished before (four tt samples, and
+  slow sample 4 finished with trap);
+- the breakpoint-free clock still stopped 6 of 10 runs at 1e-16 C;
+- the start-up batch at 1e-16 C finished 47 of 48: fast with the clock delayed
+  0.257 us stopped at 2.257 us, at the breakpoint that starts a rising edge
+  before the enable, with the comparator and calsw static;
+- the 60-sample record at 1e-16 C, with the trim bench's enable moved to
+  0.6 us, stopped 3 of the first 27 tt runs at 2.25 us (samples 1, 22 and 25),
+  against 1 of 60 tt runs at 1e-14 C with the enable at 2.6 us;
+- a tt trim run took about 290 s of CPU in place of 165 s, which would have
+  put CI over its 30 minutes.
+
+So the counts move with any change of the bench's timing, and no setting
+tried removes the stops. Why no smaller step recovers after a failed one was
+not found. The stops stay open in signoff/pending with these attempts.
 
 Start-up from a charged operating point
 ---------------------------------------
