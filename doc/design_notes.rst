@@ -113,9 +113,8 @@ counts of stopped runs:
   1 of 10. The stops need the clocked gates of these two blocks, and the
   count fell as gates were taken out, so no single device was found;
 - with the logic on ideal sources and the comparator and the blanking removed
-  (10 of 10), the tt models, the
-  whole tt corner, a 3.0 V supply, trap, first-order gear and a 50 ns maximum
-  step each still stopped 10 of 10;
+  (10 of 10), the tt models, the whole tt corner, a 3.0 V supply, trap,
+  first-order gear and a 50 ns maximum step each still stopped 10 of 10;
 - every stop followed a long step that reached a clock edge (with the
   breakpoint-free clock the steps grew to 66 ns and more in the quiet spans),
   and no smaller step recovered, down to the minimum.
