@@ -85,14 +85,14 @@ gates, written by scripts/logic_xspice.py as XSPICE digital models, with the
 banded input bridge. The analog side sees it through the kit's buffers, as
 before. Being native to ngspice, it also allows operating points after the
 search transient, which d_cosim did not, so the trim bench reads its three
-loads from operating points with the found code held. The batch recorded in
-doc/records/startup_batch.csv (``make batch``) is the measure of this remedy:
-24 start-ups at slow and 24 at fast, with the clock phase moved from 0.202 us
-to 0.317 us in 5 ns steps, all finished, each with an 8-cycle search. That
-batch ran before the DAC was redrawn as unit cells (below), with the same
-logic, bridges and integration settings. The trim runs since, 10 samples a
-corner in CI and 60 a corner in doc/records/trim_samples.csv, are the check
-on the redrawn DAC.
+loads from operating points with the found code held. The measure of this
+remedy is ``make batch``: 24 start-ups at slow and 24 at fast, with the clock
+phase moved from 0.202 us to 0.317 us in 5 ns steps. Before the DAC was
+redrawn as unit cells (below) all 48 finished, each with an 8-cycle search.
+With the redrawn DAC and the same logic, bridges and integration settings,
+47 of 48 finish (doc/records/startup_batch.csv): slow with the clock delayed
+0.287 us stops at 3.79 us, in the search. The trim runs, 10 samples a corner
+in CI and 60 a corner in doc/records/trim_samples.csv, are the other check.
 
 With the redrawn DAC, 4 of the 10 slow trim runs of CI still stopped: samples 4,
 5 and 7 at the rising clock edge at 2.25 us, before the enable, and sample 8 at
@@ -140,7 +140,9 @@ kept:
   put CI over its 30 minutes.
 
 So the counts move with any change of the bench's timing, and no setting
-tried removes the stops. Why no smaller step recovers after a failed one was
+tried removes the stops. The trim bench keeps its enable at 0.6 us, which
+saves CPU and changes nothing else in its figures (same code and error at
+tt nominal, compared with chgtol at 1e-16 C). Why no smaller step recovers after a failed one was
 not found. The stops stay open in signoff/pending with these attempts.
 
 Start-up from a charged operating point
