@@ -140,10 +140,11 @@ kept:
   put CI over its 30 minutes.
 
 So the counts move with any change of the bench's timing, and no setting
-tried removes the stops. The trim bench keeps its enable at 0.6 us, which
-saves CPU and changes nothing else in its figures (same code and error at
-tt nominal, compared with chgtol at 1e-16 C). Why no smaller step recovers after a failed one was
-not found. The stops stay open in signoff/pending with these attempts.
+tried removes the stops. Why no smaller step recovers after a failed one was
+not found. The trim bench keeps its enable at 0.6 us in place of 2.6 us,
+which saves CPU; at tt nominal, with chgtol at 1e-16 C, both enables gave the
+same code, error and residual. The stops stay open in signoff/pending with
+these attempts.
 
 Start-up from a charged operating point
 ---------------------------------------
