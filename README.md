@@ -39,14 +39,14 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 1189 s for the whole CI run on 8 cores). The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 1345 s for the whole CI run on 8 cores). The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | regulates (startup.error_mV) | at most 5 mV | 0.82 | 3.10 | 0.15 |
 | regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.72 to 3.10 | |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.20 to 0.82 | 0.35 to 1.44 in the 6 runs that finished, 4 stopped | 0.16 to 1.21 |
-| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.10 to 0.33 | 0.02 to 0.21 in the 6 runs that finished, 4 stopped | 0.04 to 0.51 |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.19 to 0.82 | 0.35 to 1.44 in the 9 runs that finished, sample 7 stopped | 0.16 to 1.21 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.10 to 0.33 | 0.02 to 0.37 in the 9 runs that finished, sample 7 stopped | 0.04 to 0.51 |
 | offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.05 to 4.57 | 0.04 to 4.42 | 0.06 to 4.80 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
 | phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.1 to 84.0 | 65.9 to 84.4 | 74.4 to 83.4 |
@@ -101,7 +101,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. Four of the ten slow trim runs still stop with 'timestep too small', so trim_error and trim_residual have no slow figure, and the 60-sample trim record in doc/records/trim_samples.csv is complete at tt only. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
+signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. One of the ten slow trim runs of CI (sample 7) still stops with 'timestep too small', so trim_error and trim_residual have no slow figure; in the 60-sample trim record (doc/records/trim_samples.csv) 6 of 180 runs stop and sample 12 leaves more than 0.6 mV of residual at every corner, and the start-up batch (doc/records/startup_batch.csv) finishes 47 of 48. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
 
 ## Design notes
 
