@@ -1,8 +1,8 @@
 # the kit's KLayout module lives in the machine's PYTHON_EXE
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-PACKAGES = pytest numpy gdstk
+PACKAGES = pytest numpy gdstk matplotlib
 
-.PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings clean
+.PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings flow datasheet clean
 
 all: rtl layout
 
@@ -80,6 +80,14 @@ crossings: setup rtl layout
 	    > build/crossings/$$corner.$$bench.log 2>&1 || failed="$$failed $$corner.$$bench"; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# the logic through the stock OpenROAD flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# datasheet plots and table from the last make signoff
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py build/signoff/ldo/spec --out doc
 
 clean:
 	rm -rf build spec

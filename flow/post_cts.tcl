@@ -1,0 +1,12 @@
+# the constraints are read again with the tree built, so that the clock is
+# propagated while timing is repaired
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_SAR_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose
