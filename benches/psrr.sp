@@ -14,5 +14,10 @@ ac dec 20 1k 10meg
 let rejection = vdb(vin) - vdb(vout)
 meas ac psrr_100k_dB find rejection at=100k
 meas ac psrr_1meg_dB find rejection at=1meg
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

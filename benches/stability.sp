@@ -26,5 +26,11 @@ meas ac crossover when vdb(loop)=0 fall=1
 meas ac pm_deg find phase at=crossover
 let fu_kHz = crossover / 1000
 echo "fu_kHz = $&fu_kHz"
+
+* curve for the datasheet
+let gain_dB = vdb(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_dB phase
 .endc
 .end

@@ -79,6 +79,12 @@ if finished
   meas tran peak max v(vout) from=10u to=250u
   let overshoot_mV = (peak - final) * 1000
   echo "overshoot_mV = $&overshoot_mV"
+
+  * waveform for the datasheet
+  let trim_code = (v(trim0) gt 0.6) + 2 * (v(trim1) gt 0.6) + 4 * (v(trim2) gt 0.6) + 8 * (v(trim3) gt 0.6) + 16 * (v(trim4) gt 0.6) + 32 * (v(trim5) gt 0.6)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup.txt v(vout) trim_code v(en) v(ready)
 end
 .endc
 .end

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+trim_error,tt sample 1,0.8,mV,configured
+trim_error,tt sample 2,0.2,mV,configured
+trim_error,tt sample 3,0.5,mV,configured
+trim_error,slow sample 1,1.4,mV,configured
+trim_error,fast sample 1,0.1,mV,configured
+psrr_1meg,tt iload=0.01,52.7,dB,configured
+psrr_1meg,slow iload=0.01,49.4,dB,configured
+"""
+
+ROWS = [
+    {"name": "trim_error", "figure": "trim.error_mV", "max": 5, "unit": "mV", "about": "error"},
+    {"name": "psrr_1meg", "figure": "psrr.psrr_1meg_dB", "min": 40, "unit": "dB", "about": "rejection"},
+]
+
+
+def write(tmp_path, text, name="values.csv"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_summary_over_corners_and_samples(tmp_path):
+    table = {entry["name"]: entry for entry in datasheet.summary(ROWS, datasheet.read_values(write(tmp_path, VALUES)))}
+    assert (table["trim_error"]["min"], table["trim_error"]["typ"], table["trim_error"]["max"]) == (0.1, 0.5, 1.4)
+    assert table["trim_error"]["samples"] == 3
+    assert table["trim_error"]["limit"] == "at most 5"
+    assert (table["psrr_1meg"]["min"], table["psrr_1meg"]["max"]) == (49.4, 52.7)
+    assert table["psrr_1meg"]["corners"] == "tt, slow"
+    assert table["psrr_1meg"]["source"] == "run mode, extracted ota"
+
+
+def test_summary_in_either_order(tmp_path):
+    lines = VALUES.strip().split("\n")
+    turned = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
+    table = {entry["name"]: entry for entry in datasheet.summary(ROWS, datasheet.read_values(write(tmp_path, turned)))}
+    assert (table["trim_error"]["min"], table["trim_error"]["typ"], table["trim_error"]["max"]) == (0.1, 0.5, 1.4)
+    assert (table["psrr_1meg"]["min"], table["psrr_1meg"]["max"]) == (49.4, 52.7)
+
+
+def test_corner_names():
+    assert datasheet.corner_of("slow iload=0.01") == "slow"
+    assert datasheet.corner_of("fast_sample_3") == "fast"
+    with pytest.raises(ValueError):
+        datasheet.corner_of("slowest iload=0.01")
+    with pytest.raises(ValueError):
+        datasheet.corner_of("nokit iload=0.01")
+
+
+def test_missing_or_garbled_values(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(tmp_path / "absent.csv")
+    with pytest.raises(ValueError):
+        datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\n"))
+    with pytest.raises(ValueError):
+        datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\ntrim_error,tt,lots,mV,configured\n"))
+
+
+def test_columns(tmp_path):
+    curve = datasheet.read_columns(write(tmp_path, " frequency  rejection\n 1e3  68.5\n 1e4  66.0\n", "psrr.txt"))
+    assert curve == {"frequency": [1e3, 1e4], "rejection": [68.5, 66.0]}
+    with pytest.raises(ValueError):
+        datasheet.read_columns(write(tmp_path, " frequency  rejection\n 1e3\n", "short.txt"))
+    with pytest.raises(ValueError):
+        datasheet.read_columns(write(tmp_path, " frequency  rejection\n", "empty.txt"))
+
+
+def test_unwrapped_phase():
+    assert datasheet.unwrapped([170.0, 179.0, -172.0, -150.0]) == [170.0, 179.0, 188.0, 210.0]
+    assert datasheet.unwrapped([-170.0, 175.0]) == [-170.0, -185.0]
