@@ -2,7 +2,10 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 PACKAGES = pytest numpy gdstk matplotlib
 
-.PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings flow datasheet clean
+# cores for the long records, such as SIM_JOBS="-j 4"
+SIM_JOBS ?=
+
+.PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings flow model_records trim_sweep datasheet clean
 
 all: rtl layout
 
@@ -52,7 +55,7 @@ PHASES = 0.202u,0.207u,0.212u,0.217u,0.222u,0.227u,0.232u,0.237u,0.242u,0.247u,0
 batch: setup rtl layout
 	failed=""; \
 	for corner in slow fast; do \
-	  signoff sim benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || failed="$$failed $$corner"; \
+	  signoff sim $(SIM_JOBS) benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || failed="$$failed $$corner"; \
 	done; \
 	$(PYTHON) scripts/run_table.py build/batch/slow/spec/batch build/batch/fast/spec/batch \
 	  --figures error_mV,search_cycles,settle_us,tail_mV,tail_tau_us,settled_error_mV --out doc/records/startup_batch.csv --note "make batch" || exit 1; \
@@ -62,7 +65,7 @@ batch: setup rtl layout
 samples: setup rtl layout
 	failed=""; \
 	for corner in tt slow fast; do \
-	  signoff sim signoff/ldo.toml trim --corner $$corner --samples 60 --out build/samples/$$corner || failed="$$failed $$corner"; \
+	  signoff sim $(SIM_JOBS) signoff/ldo.toml trim --corner $$corner --samples 60 --out build/samples/$$corner || failed="$$failed $$corner"; \
 	done; \
 	$(PYTHON) scripts/run_table.py build/samples/tt/spec/trim build/samples/slow/spec/trim build/samples/fast/spec/trim \
 	  --figures trim_code,error_mV,residual_mV --out doc/records/trim_samples.csv --note "make samples" || exit 1; \
@@ -84,6 +87,24 @@ crossings: setup rtl layout
 # the logic through the stock OpenROAD flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# the model's loop gain and supply rejection over the whole load and supply range,
+# with its parameters taken again from the block runs at every point
+model_records: setup rtl layout
+	failed=""; \
+	for corner in tt slow fast; do \
+	  signoff sim model/records.toml model_records --corner $$corner --out build/model_records/$$corner \
+	    > build/model_records.$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	done; \
+	$(PYTHON) model/model_bench.py --collect build/model_records/*/spec/model_records/* \
+	  --out doc/records/model_sweep.csv --note "make model_records" || exit 1; \
+	if [ -n "$$failed" ]; then echo "sweeps failed at:$$failed (recorded in doc/records/model_sweep.csv)"; exit 1; fi
+
+# the RTL's search around the model over a fine sweep of offsets, at the model's
+# defaults and at the parameters of each corner's block runs
+trim_sweep: setup rtl layout
+	$(PYTHON) benches/logic/trim_sweep.py default tt slow fast --offsets 2000 --jobs 2 \
+	  --out doc/records/trim_sweep.csv --note "make trim_sweep"
 
 # datasheet plots and table from the last make signoff
 datasheet: setup

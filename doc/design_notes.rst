@@ -146,6 +146,16 @@ which saves CPU; at tt nominal, with chgtol at 1e-16 C, both enables gave the
 same code, error and residual. The stops stay open in signoff/pending with
 these attempts.
 
+A capacitance of 1 fF on every net (ngspice's cshunt), the least wiring that a
+drawn net has, was the last setting tried. On copies of the stopped decks of
+the 60-sample record it let slow samples 7 and 44 finish (0.1 fF left slow 44
+stopped, 0.01 fF slow 7 and 17). ``make batch`` with it then stopped 3 of the
+48 start-ups, all at slow: with the clock delayed 0.237 us at 7.237 us, at the
+start of a rising clock edge, naming the inner node of the comparator's level
+shifter, and with 0.262 us and 0.272 us at 10.264 us and 7.774 us, cause
+unrecorded. That is more than the 1 of 48 without it, so it is not kept, and
+the record in doc/records/startup_batch.csv stays the one made without it.
+
 Start-up from a charged operating point
 ---------------------------------------
 
@@ -183,3 +193,17 @@ before it takes the ripple's peak to peak. The same run then gives 93.8 uA and
 2 uV. The clock now stops between the search and the window and runs through
 the window only, because after the search it reaches nothing but the gates that
 CAL holds closed, and every edge costs time steps.
+
+Transients over their CPU budget
+--------------------------------
+
+The plan gives each whole-circuit transient 90 s of CPU at tt. With the ota
+extracted and the DAC drawn as 63 unit cells, the tt trim deck at nominal
+took 151 s of user time run alone beside other jobs, and the tt trim runs of
+``make samples`` 108 to 170 s. Three changes were measured on that deck and
+none is kept: chgtol 1e-16 C took about 290 s; the KLU solver took 135 s with
+the same trim code, error and residual to the fifth digit, a cut of 11 % that
+does not reach the budget and would change the solver under the open stops;
+trap integration took 69 s but stopped at 5.75 us with 'timestep too small'.
+The budget stays open in signoff/pending. CI still ends within its 30
+minutes, because the runs of each corner go side by side on the 8 cores.

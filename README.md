@@ -34,6 +34,10 @@ Every analog block is a hand-written SPICE subcircuit on sg13_hv devices, rhigh 
 | analog/ldo_core.spice | the blocks wired, with estimated wiring capacitance between the blocks on OUT1, VREP, GATE and FBA | VIN VDDL GND IBIAS REF CLK CAL HALF TRIM0..TRIM5 DOUT VOUT |
 | layout/ota.py | the ota's layout: common-centroid input pair and DAC array with dummies, interdigitated sinks and mirrors, rhigh in 1 um units like Rz, substrate ties, ports labelled on metal (doc/ota_layout.png) | as analog/ota.spice |
 | rtl/trim_sar.sv | reset synchroniser, six decisions MSB first with HALF asserted, loop close | clk en dout cal half trim[5:0] ready |
+| model/ldo.va | continuous-time Verilog-A model of the whole regulator for OpenVAF, its parameters measured on the blocks by model/model_bench.py (model/README.rst) | VIN VDDL GND REF VOUT CAL RST HALF TRIM5..TRIM0 OUT1 VREP DOUT |
+| flow/ | rtl/trim_sar.sv through the stock OpenROAD flow for ihp-sg13g2 (flow/run_flow.py, flow/trim_sar.sdc), timed at the standard cells' slow and fast corners with a 5 % derate | |
+
+benches/logic/ holds the logic's own bench: rtl/trim_sar.sv in d_cosim (Icarus) around the regulator model, over offsets that span the DAC's range and both signs, counting every found code that misses the rounding rule, every search longer than 10 cycles and every READY that never rises, and a reset test in Icarus that counts unknown outputs after EN falls and after power-up.
 
 The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the supplies (0.5 ohm and 1 uF at VIN, VDDL decoupled with 1 nF), the 2 uA bias, the reference behind 1 kohm and the output capacitor with a load that collapses below 0.2 V. benches/trim_sar_logic.spice wraps the generated logic netlist with its output buffers. The supply starts at zero and ramps in the start-up benches, and starts at its full value in the others.
 
@@ -83,6 +87,10 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 | `make samples` | the trim bench with 60 mismatch samples at each corner | doc/records/trim_samples.csv |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (benches/crossings.toml) | doc/crossings.rst |
 | `make blocks` | the comparator and calsw block benches at the three corners | |
+| `make model_records` | the model's phase margin, crossover and PSRR at tt, slow and fast, 2.5 V, 3.0 V and 3.6 V and 0.04 to 10 mA, with its parameters taken again from the block runs at each point, beside the transistors' PSRR | doc/records/model_sweep.csv |
+| `make trim_sweep` | the RTL's search around the model over 2000 offsets across the DAC's range, at the model's defaults and at each corner's parameters | doc/records/trim_sweep.csv |
+| `make flow` | the logic through the stock OpenROAD flow, as the flow bench of CI runs it | |
+| `make datasheet` | doc/datasheet_values.rst and the datasheet's plots from the last `make signoff` | doc/datasheet.rst |
 | `make layout` | build/layout/ota.gds from layout/ota.py | doc/ota_layout.png |
 | `make tables` | gm/ID tables of the kit's HV devices in build/gmid | |
 
@@ -93,11 +101,13 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE | every bench |
 | Yosys with read_slang | the logic netlist that the benches simulate |
-| Icarus Verilog 13 | the logic testbench tests/cases/trim_sar_tb.sv |
+| Icarus Verilog 13 | the logic testbench tests/cases/trim_sar_tb.sv, the reset test, and the RTL in d_cosim |
+| OpenVAF | compiles model/ldo.va for ngspice |
+| OpenROAD, KLayout and the stock OpenROAD flow in FLOW_HOME | the flow bench |
 | the IHP SG13G2 kit under PDK_ROOT | models, PCells, rule decks and standard cells |
-| the Python in PYTHON_EXE, with the klayout module | the layout script, the layout rule script, scripts and tests; `make` installs pytest, numpy and gdstk into it |
+| the Python in PYTHON_EXE, with the klayout module | the layout script, the layout rule script, scripts and tests; `make` installs pytest, numpy, gdstk and matplotlib into it |
 
-.ci/run checks these tools, runs `make test`, the project's own layout rules on the drawn ota (scripts/layout_rules.py, which measures LU.b and the wide-metal spacing), `signoff run signoff/ota.toml` and `signoff run signoff/ldo.toml`, and prints signoff/pending and its own run time.
+.ci/run checks these tools, runs `make test`, the project's own layout rules on the drawn ota (scripts/layout_rules.py, which measures LU.b and the wide-metal spacing), `signoff run signoff/ota.toml` and `signoff run signoff/ldo.toml`, writes the datasheet's table and plots from that run into build/datasheet, and prints signoff/pending and its own run time.
 
 ## Open items
 
