@@ -10,6 +10,7 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+DASHES = {"tt": "-", "slow": "--", "fast": ":"}
 
 # where each bench's figures come from
 SOURCES = {
@@ -22,7 +23,7 @@ SOURCES = {
     "psrr": "run mode, extracted ota",
     "loadreg": "run mode, extracted ota",
     "model": "model against whole circuit",
-    "logic": "RTL around the model",
+    "logic": "RTL in d_cosim around the model; reset test in Icarus",
     "flow": "routed logic",
 }
 
@@ -71,23 +72,81 @@ def run_folder(spec, bench, corner, **point):
     return folder
 
 
-def summary(rows, values):
-    """min, typical (median at tt) and max of each row over corners and samples."""
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def at_points(row):
+    """Run-folder name parts that the row's at table allows, one set for each key."""
+    points = []
+    for key, value in row.get("at", {}).items():
+        choices = value if isinstance(value, list) else [value]
+        points.append({f"{key}_{choice:g}" if isinstance(choice, float) else f"{key}_{choice}" for choice in choices})
+    return points
+
+
+def from_run_logs(spec, row):
+    """A row that values.csv lacks (signoff leaves out a row in which a run gave no value),
+    read from the figures that each of its bench's runs printed in run.log.
+
+    Returns the values by corner and the runs that printed no value for the row.
+    """
+    bench, figure = row["figure"].split(".", 1)
+    found, silent = defaultdict(list), []
+    folders = sorted(path for path in (Path(spec) / bench).glob("*") if (path / "run.log").is_file())
+    for folder in folders:
+        try:
+            corner = corner_of(folder.name)
+        except ValueError:
+            continue
+        parts = set(folder.name.split("_"))
+        names = {"_".join(pair) for pair in zip(folder.name.split("_"), folder.name.split("_")[1:])}
+        if corner not in row.get("corners", CORNERS) or any(not (point & (names | parts)) for point in at_points(row)):
+            continue
+        printed = [float(match.group(2)) for line in folder.joinpath("run.log").read_text(errors="replace").splitlines()
+                   if (match := FIGURE_LINE.match(line)) and match.group(1) == figure]
+        if printed:
+            found[corner].append(printed[-1])
+        else:
+            silent.append(folder.name.replace("_", " "))
+    return found, silent
+
+
+def summary(rows, values, spec=None):
+    """min, typical (median at tt) and max of each row over corners and samples.
+
+    A row missing from values.csv is read from its runs' logs when spec is given, and
+    the runs that gave it no value are named; a row with no value at all says so.
+    """
     table = []
     for row in rows:
-        found = values.get(row["name"])
+        found, silent = values.get(row["name"]), []
+        if not found and spec is not None:
+            found, silent = from_run_logs(spec, row)
+        limit = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+        entry = {"name": row["name"], "about": row.get("about", ""), "limit": limit, "unit": row.get("unit", ""),
+                 "source": SOURCES.get(row["figure"].split(".")[0], ""), "silent": silent}
         if not found:
+            entry.update({"min": None, "typ": None, "max": None, "corners": "no value", "samples": 0})
+            table.append(entry)
             continue
         every = [value for corner in CORNERS for value in found.get(corner, [])]
         typical = sorted(found.get("tt", [])) or [None]
-        limit = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
-        table.append({
-            "name": row["name"], "about": row.get("about", ""), "limit": limit, "unit": row.get("unit", ""),
+        entry.update({
             "min": min(every), "typ": typical[len(typical) // 2], "max": max(every),
             "corners": ", ".join(corner for corner in CORNERS if corner in found),
-            "samples": max(len(found[corner]) for corner in found),
-            "source": SOURCES.get(row["figure"].split(".")[0], "")})
+            "samples": max(len(found[corner]) for corner in found)})
+        table.append(entry)
     return table
+
+
+def corners_text(entry):
+    if not entry["samples"]:
+        text = "no run gave a value"
+    else:
+        text = f"{entry['corners']}; {entry['samples']} a corner"
+    if entry["silent"]:
+        text += f"; no value from {', '.join(entry['silent'])} (read from the runs' logs)"
+    return text
 
 
 def number(value):
@@ -102,7 +161,7 @@ def write_table(table, path, run):
     for entry in table:
         lines += [f"   * - {entry['about']} ({entry['name']})", f"     - {entry['limit']}",
                   f"     - {number(entry['min'])}", f"     - {number(entry['typ'])}", f"     - {number(entry['max'])}",
-                  f"     - {entry['unit']}", f"     - {entry['corners']}; {entry['samples']} a corner",
+                  f"     - {entry['unit']}", f"     - {corners_text(entry)}",
                   f"     - {entry['source']}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -158,7 +217,8 @@ def plot_startup(spec, out, pyplot):
         time_us = [time * 1e6 for time in wave["time"]]
         whole.plot(time_us, wave["v(vout)"], color=COLOURS[corner], label=corner)
         tail.plot(time_us, [(volts - 1.2) * 1e3 for volts in wave["v(vout)"]], color=COLOURS[corner])
-        search.plot(time_us, wave["trim_code"], color=COLOURS[corner], label=corner)
+        # the corners often find the same codes, so each has its own dash to show through
+        search.plot(time_us, wave["trim_code"], color=COLOURS[corner], label=corner, linestyle=DASHES[corner])
     whole.set_xlabel("time (us)")
     whole.set_ylabel("VOUT (V)")
     whole.set_title("start-up at 10 mA", fontsize=9)
@@ -204,9 +264,14 @@ def main(argv=None):
     from matplotlib import pyplot
 
     spec, out = Path(args.spec), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     values = read_values(spec / "values.csv")
     rows = [row for name in args.limits for row in tomllib.loads(Path(name).read_text()).get("spec", [])]
-    write_table(summary(rows, values), out / "datasheet_values.rst", spec)
+    table = summary(rows, values, spec)
+    write_table(table, out / "datasheet_values.rst", spec)
+    for entry in table:
+        if entry["name"] not in values and entry["samples"]:
+            values[entry["name"]] = from_run_logs(spec, next(row for row in rows if row["name"] == entry["name"]))[0]
     plot_loop_gain(spec, out, pyplot)
     plot_psrr(spec, out, pyplot)
     plot_startup(spec, out, pyplot)

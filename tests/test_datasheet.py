@@ -76,3 +76,37 @@ def test_columns(tmp_path):
 def test_unwrapped_phase():
     assert datasheet.unwrapped([170.0, 179.0, -172.0, -150.0]) == [170.0, 179.0, 188.0, 210.0]
     assert datasheet.unwrapped([-170.0, 175.0]) == [-170.0, -185.0]
+
+
+def run_log(spec, bench, folder, text):
+    path = spec / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_row_missing_from_values_is_read_from_its_runs(tmp_path):
+    # signoff leaves a row out of values.csv when one of its runs gave no value
+    run_log(tmp_path, "trim", "tt_sample_1", "trim_code = 31\nerror_mV = 0.8\n")
+    run_log(tmp_path, "trim", "slow_sample_1", "error_mV = 1.4\n")
+    run_log(tmp_path, "trim", "slow_sample_2", "doAnalyses: TRAN:  Timestep too small\n")
+    values = datasheet.read_values(write(tmp_path, VALUES.replace("trim_error", "other_row")))
+    table = {entry["name"]: entry for entry in datasheet.summary(ROWS, values, tmp_path)}
+    entry = table["trim_error"]
+    assert (entry["min"], entry["typ"], entry["max"]) == (0.8, 0.8, 1.4)
+    assert entry["silent"] == ["slow sample 2"]
+    assert "no value from slow sample 2" in datasheet.corners_text(entry)
+
+
+def test_row_without_any_value_is_listed_not_skipped(tmp_path):
+    values = datasheet.read_values(write(tmp_path, VALUES.replace("psrr_1meg", "other_row")))
+    table = {entry["name"]: entry for entry in datasheet.summary(ROWS, values, tmp_path)}
+    assert table["psrr_1meg"]["samples"] == 0
+    assert datasheet.corners_text(table["psrr_1meg"]) == "no run gave a value"
+
+
+def test_runs_outside_the_rows_points_are_left_out(tmp_path):
+    run_log(tmp_path, "psrr", "tt_iload_0.01", "psrr_1meg_dB = 52.7\n")
+    run_log(tmp_path, "psrr", "tt_iload_0.001", "psrr_1meg_dB = 60.0\n")
+    row = dict(ROWS[1], at={"iload": 0.01})
+    found, silent = datasheet.from_run_logs(tmp_path, row)
+    assert dict(found) == {"tt": [52.7]} and silent == []

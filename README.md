@@ -43,17 +43,17 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design (SIGNOFF OPEN, 1345 s for the whole CI run on 8 cores). The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design on 2026-12-25 (SIGNOFF OPEN, 1163 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | regulates (startup.error_mV) | at most 5 mV | 0.82 | 3.10 | 0.15 |
 | regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.72 to 3.10 | |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.19 to 0.82 | 0.35 to 1.44 in the 9 runs that finished, sample 7 stopped | 0.16 to 1.21 |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.20 to 0.82 | 0.35 to 1.44 in the 9 runs that finished, sample 7 stopped | 0.16 to 1.21 |
 | trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.10 to 0.33 | 0.02 to 0.37 in the 9 runs that finished, sample 7 stopped | 0.04 to 0.51 |
 | offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.05 to 4.57 | 0.04 to 4.42 | 0.06 to 4.80 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
-| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.1 to 84.0 | 65.9 to 84.4 | 74.4 to 83.4 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.1 to 83.9 | 65.9 to 84.4 | 74.4 to 83.4 |
 | phase_margin_no_load (stability.pm_deg) | at least 45 deg | 78.7 to 79.1 | 81.7 to 81.9 | 75.6 to 76.3 |
 | psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 52.7 | 49.4 | 55.4 |
 | psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 61.3 | 57.1 | 60.3 |
@@ -67,6 +67,15 @@ Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made 
 | quiescent at no load (quiescent.iq_uA) | at most 120 uA | 93.8 | | |
 | quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0.73 | | |
 | clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 2 | | |
+| model_agreement, PSRR at 100 kHz and 10 mA, model against transistors (model.psrr_100k_error_dB) | at most 3 dB | 0.063 | 0.090 | 0.027 |
+| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.7 | 78.5 | 75.8 |
+| logic_bench, 240 searches around the model (logic.failures) | 0 | 0 | | |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | | |
+| flow_violations (flow.violations) | 0 | 0 | | |
+| flow_setup_slack, worst of slow and fast (flow.setup_slack_ns) | at least 0 ns | 19.04 | | |
+| flow_hold_slack, worst of slow and fast (flow.hold_slack_ns) | at least 0 ns | 0.117 | | |
+
+The model, logic and flow rows run once or at each corner as their configuration says: the logic bench and the reset test do not depend on the analog corner, and the flow script times the routed logic at the standard cells' own slow and fast corners (its rows stand in the tt column). The three planted faults of signoff/ldo.toml were each caught in that run: the clamp replica's width by load_regulation, the stage2 diode load drawn at a tenth of its width by the model's phase margin, and READY a cycle early by the logic bench.
 
 The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.51 us after the start of the supply ramp in the slowest case of that run.
 
@@ -111,7 +120,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row, block and planted fault that is not met or not built yet, each with its reason. One of the ten slow trim runs of CI (sample 7) still stops with 'timestep too small', so trim_error and trim_residual have no slow figure; in the 60-sample trim record (doc/records/trim_samples.csv) 6 of 180 runs stop and sample 12 leaves more than 0.6 mV of residual at every corner, and the start-up batch (doc/records/startup_batch.csv) finishes 47 of 48. The Verilog-A model, the logic's own bench around the model and its reset test, the OpenROAD flow and the datasheet are not built.
+signoff/pending lists every row and budget that is not met, each with its reason and the attempts made; every part of the specification is built. One of the ten slow trim runs of CI (sample 7) still stops with 'timestep too small' at a clock edge, so signoff gives trim_error and trim_residual no figure (the datasheet reads them from the other 29 runs); in the 60-sample trim record (doc/records/trim_samples.csv) 6 of 180 runs stop and sample 12 leaves more than 0.6 mV of residual at every corner, and the start-up batch (doc/records/startup_batch.csv) finishes 47 of 48. Each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run). In the records around the model, the RTL's search (doc/records/trim_sweep.csv) took the farther code at 4 of 2000 offsets at slow and 4 at fast, each within 0.001 LSB of a rounding boundary, and one of its 8000 runs stopped at the enable edge.
 
 ## Design notes
 
