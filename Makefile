@@ -2,8 +2,9 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 PACKAGES = pytest numpy gdstk matplotlib
 
-# cores for the long records, such as SIM_JOBS="-j 4"
+# cores for the long records, such as SIM_JOBS="-j 4", and ngspice runs at once in make trim_sweep
 SIM_JOBS ?=
+SWEEP_JOBS ?= 2
 
 .PHONY: all setup rtl layout tables startup test signoff blocks batch samples crossings flow model_records trim_sweep datasheet clean
 
@@ -79,7 +80,7 @@ crossings: setup rtl layout
 	mkdir -p build/crossings
 	failed=""; \
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench \
+	  signoff sim $(SIM_JOBS) benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench \
 	    > build/crossings/$$corner.$$bench.log 2>&1 || failed="$$failed $$corner.$$bench"; \
 	done; done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
@@ -93,7 +94,7 @@ flow:
 model_records: setup rtl layout
 	failed=""; \
 	for corner in tt slow fast; do \
-	  signoff sim model/records.toml model_records --corner $$corner --out build/model_records/$$corner \
+	  signoff sim $(SIM_JOBS) model/records.toml model_records --corner $$corner --out build/model_records/$$corner \
 	    > build/model_records.$$corner.log 2>&1 || failed="$$failed $$corner"; \
 	done; \
 	$(PYTHON) model/model_bench.py --collect build/model_records/*/spec/model_records/* \
@@ -103,7 +104,7 @@ model_records: setup rtl layout
 # the RTL's search around the model over a fine sweep of offsets, at the model's
 # defaults and at the parameters of each corner's block runs
 trim_sweep: setup rtl layout
-	$(PYTHON) benches/logic/trim_sweep.py default tt slow fast --offsets 2000 --jobs 2 \
+	$(PYTHON) benches/logic/trim_sweep.py default tt slow fast --offsets 2000 --jobs $(SWEEP_JOBS) \
 	  --out doc/records/trim_sweep.csv --note "make trim_sweep"
 
 # datasheet plots and table from the last make signoff

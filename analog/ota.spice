@@ -54,7 +54,8 @@ xmbo IBOUT IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
 * the lsb stays near 0.7 mV at the input over corners while gm1 follows rdeg
 xmdr1 DR B GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmdr3 DR IBIAS GND GND sg13_hv_nmos w=1u l=4u ng=1
-xmdr2 DR DR VIN VIN sg13_hv_pmos w=45u l=4u ng=5
+* 45 fingers of the unit's size, drawn among the units
+xmdr2 DR DR VIN VIN sg13_hv_pmos w=90u l=8u ng=5
 
 * binary dac from unit cells, each with its own steering pair
 * the pair sits beside its source, so the node between them is a few ff and
@@ -142,13 +143,16 @@ xmsw2 VSW VSW GND GND sg13_hv_nmos w=2u l=4u ng=1
 
 * steering against a fixed gate at vsw, so the select line needs no complement
 .subckt ota_dac_unit VIN DR VSW SEL OFF ON
-xmu D DR VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* 16 um2: at 4 um2 the major carry (31 to 32) of one sample in 60 stepped
+* 1.5 lsb, and the search left 0.83 mV; four times the area halves that spread
+xmu D DR VIN VIN sg13_hv_pmos w=2u l=8u ng=1
 xmsa OFF SEL D VIN sg13_hv_pmos w=1u l=0.5u ng=1
 xmsb ON VSW D VIN sg13_hv_pmos w=1u l=0.5u ng=1
 .ends ota_dac_unit
 
 .subckt ota_dac_half VIN DR VSW SEL OFF ON
-xmu D DR VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+* the unit's width at twice its length
+xmu D DR VIN VIN sg13_hv_pmos w=2u l=16u ng=1
 xmsa OFF SEL D VIN sg13_hv_pmos w=1u l=0.5u ng=1
 xmsb ON VSW D VIN sg13_hv_pmos w=1u l=0.5u ng=1
 .ends ota_dac_half

@@ -10,10 +10,11 @@ short enable pulse with cz discharged, then the full search, the found code held
 .include $ROOT/benches/held_code.inc
 .ic v(xcore.xstage2.cz)=0
 
-* clock and enable through kit cells, the clock stopped after the search
+* clock from the source, enable through a kit cell, the clock stopped after the search
 vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 18)
-rclock clock_source clock_in 1k
-xbclock clk clock_in vddl 0 sg13g2_buf_2
+* the clock comes from the source with its 5 ns edges and no kit buffer: at slow
+* the buffer's LV stages stopped the transients at clock edges (design notes)
+rclock clock_source clk 1k
 * a 3 us enable pulse aborts the first search, and the second starts 1 us later
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl} {enable_at+3u} {vddl} {enable_at+3.005u} 0
 + {enable_at+4u} 0 {enable_at+4.005u} {vddl})

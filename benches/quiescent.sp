@@ -11,13 +11,14 @@ xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout
 xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_logic
 .ic v(vout)=1.2 v(esr)=1.2
 
-* clock and enable through kit cells, the 1 mhz clock running through the window
+* clock from the source, enable through a kit cell, the 1 mhz clock running through the window
 * it pauses between the search and the window only to save time steps, since
 * after the search it reaches nothing but the gates that cal holds closed
 vclock clock_search 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
 vclockw clock_source clock_search pulse(0 {vddl} 440.25u 5n 5n 495n 1u 60)
-rclock clock_source clock_in 1k
-xbclock clk clock_in vddl 0 sg13g2_buf_2
+* the clock comes from the source with its 5 ns edges and no kit buffer: at slow
+* the buffer's LV stages stopped the transients at clock edges (design notes)
+rclock clock_source clk 1k
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
 renable enable_source enable_in 1k
 xbenable en enable_in vddl 0 sg13g2_buf_2

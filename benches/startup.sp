@@ -13,12 +13,13 @@ start-up from the supply ramp and enable, whole circuit with the synthesised tri
 xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
 xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_sar_logic
 
-* clock and enable through kit cells
+* clock from the source, enable through a kit cell
 * the clock stops after a fixed count of pulses, well after the search has
 * ended, since the logic then only holds its code and every edge costs time steps
 vclock clock_source 0 pulse(0 {vddl} {clock_delay} 5n 5n {period/2-5n} {period} 16)
-rclock clock_source clock_in 1k
-xbclock clk clock_in vddl 0 sg13g2_buf_2
+* the clock comes from the source with its 5 ns edges and no kit buffer: at slow
+* the buffer's LV stages stopped the transients at clock edges (design notes)
+rclock clock_source clk 1k
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
 renable enable_source enable_in 1k
 xbenable en enable_in vddl 0 sg13g2_buf_2

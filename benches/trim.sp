@@ -9,10 +9,11 @@ trim search with mismatch in transient, then the found code held in run mode at 
 
 .include $ROOT/benches/held_code.inc
 
-* clock and enable through kit cells, the clock stopped after the search
+* clock from the source, enable through a kit cell, the clock stopped after the search
 vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
-rclock clock_source clock_in 1k
-xbclock clk clock_in vddl 0 sg13g2_buf_2
+* the clock comes from the source with its 5 ns edges and no kit buffer: at slow
+* the buffer's LV stages stopped the transients at clock edges (design notes)
+rclock clock_source clk 1k
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+5n} {vddl})
 renable enable_source enable_in 1k
 xbenable en enable_in vddl 0 sg13g2_buf_2
@@ -23,7 +24,11 @@ save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * the enable comes 0.35 us after the first rising clock edge, and ready rises at
 * the falling edge at 8.75 us, eight clock cycles later; the transient ends
 * 0.35 us after it, as the code is held from then on
-tran 1u 9.1u 0 0.3u
+* steps of at most 20 ns through the search: with 0.3 us the solver came to
+* the first rising clock edge of the search after steps of 35 to 53 ns, and
+* five runs of make samples stopped there (design notes); 20 ns costs no
+* more CPU
+tran 1u 9.1u 0 20n
 * a transient that stopped early prints no figure
 let finished = time[length(time) - 1] ge 9.0e-6
 if finished

@@ -42,7 +42,8 @@ made by ``make crossings``.
      - 1.32 V
      - 85 C
 
-The figures below are from that run. Every row of the specification that
+The figures below are from the run of ``make crossings`` made after the
+DAC's unit sources were enlarged to 2 um by 8 um. Every row of the specification that
 these benches feed was met at every crossing, and the comparator made no wrong
 decision in its bench.
 
@@ -63,19 +64,19 @@ decision in its bench.
      - 78.2
    * - offset before trim at mid code (offset.offset_mV)
      - at most 20 mV
-     - 0.71
-     - 0.66
-     - 0.50
-     - 0.85
+     - 0.72
+     - 0.67
+     - 0.51
+     - 0.86
    * - smaller one-sided trim range (offset.span_mV)
      - at least 20 mV
      - 24.7
      - 24.9
      - 20.4
-     - 26.1
+     - 26.0
    * - trim LSB at the input (offset.lsb_mV)
      - 
-     - 0.80
+     - 0.79
      - 0.80
      - 0.66
      - 0.84
@@ -111,22 +112,22 @@ decision in its bench.
      - 0.21
    * - lowest phase margin over 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg)
      - at least 45 deg
-     - 65.9
-     - 74.4
-     - 71.9
-     - 66.7
+     - 65.2
+     - 74.1
+     - 71.4
+     - 66.2
    * - PSRR at 100 kHz, 10 mA (psrr.psrr_100k_dB)
      - at least 50 dB, stretch
-     - 59.1
-     - 61.4
-     - 59.2
-     - 57.5
+     - 59.7
+     - 60.8
+     - 58.6
+     - 57.6
    * - PSRR at 1 MHz, 10 mA (psrr.psrr_1meg_dB)
      - at least 40 dB
-     - 48.2
-     - 56.0
-     - 53.6
-     - 53.5
+     - 45.2
+     - 54.1
+     - 50.9
+     - 50.4
 
 Note that the trim range at ss_bcs is 20.4 mV, close to its limit of 20 mV,
 with an LSB of 0.66 mV against 0.80 mV at the other crossings. This crossing

@@ -156,6 +156,73 @@ shifter, and with 0.262 us and 0.272 us at 10.264 us and 7.774 us, cause
 unrecorded. That is more than the 1 of 48 without it, so it is not kept, and
 the record in doc/records/startup_batch.csv stays the one made without it.
 
+On the CI deck of slow trim sample 7, which stops at 2.25 us, every node was
+written up to the stop: no node lay outside the rails, the comparator's level
+shifter (the node that ngspice names) was static, and the last accepted point
+was the breakpoint at the start of the rising clock edge, reached after steps
+of 25 ns to 30 ns. The same deck with the maximum step cut from 0.3 us to
+10 ns or 5 ns finished (code 29, error 0.643 mV, residual 0.256 mV, about
+160 s of CPU), and with 2 ns it stopped at 6.752 us on a falling clock edge,
+cause unrecorded. So the stops followed the step pattern, and with the
+kit's clock buffer still in the bench a smaller maximum step was not a remedy
+on its own.
+
+The stops of the records then fell into two kinds, each of which repeats to
+the digit when its deck is run again. Three (slow trim samples 7, 17 and 44)
+came at 2.25 us, the breakpoint that starts the first rising clock edge of the
+search, naming the comparator's level shifter. Five came 1.5 ns into a falling
+clock edge, cause unrecorded: tt sample 36 at 7.7515 us, slow samples 11 and
+23 at 5.7515 and 4.7515 us, and the slow start-up with the clock delayed
+0.287 us at 3.7885 us. In that start-up every node was written up to the stop.
+What moved in the last steps was the clock and the kit's sg13g2_buf_2 that
+buffered it: its LV stages on 1.08 V at -40 C, whose output had no load but the
+clock gates. The step that failed was the one in which that buffer switched.
+
+With the buffer's output replaced by the 5 ns ramp of its source, the
+start-up finished (error 3.083 mV, code 31), and so did slow trim samples 7
+and 17 (codes 29 and 28), each of which had stopped in the same place on every
+run. Moving the logic's input bridge from 1 ps to 100 ps or 4 ns of delay did
+not move the start-up's stop at 3.7885 us (100 ps let tt 36 and slow 11 and 23
+finish, which shows no more than that the stops move with the step pattern);
+100 ps, a gate's delay, is kept. It matches the finding on the kit's
+flip-flops above, which stopped at ss and -40 C and not at tt; why the
+switching of these LV stages stops the solver was not found. The clock buffer
+is the bench's, not the product's: CLK is an input of the IP. The benches now drive CLK from the source through 1 kohm with its
+5 ns edges. The logic's outputs still reach the analog through the kit's
+buffers, which switch on the falling clock edge too.
+
+With the DAC units resized (below, residual left by the DAC's major carry),
+``make samples`` stopped four tt runs (samples 13, 33, 41 and 54), each at
+2.25 us, the breakpoint that starts the first rising clock edge of the search;
+sample 54 names the node between the comparator's clock-gate transistors, the
+others no cause. On tt sample 13's deck every node was written up to the stop:
+the last accepted point is the breakpoint, reached after steps of 35 ns to
+53 ns, and nothing moved there but the slow blanking node of calsw and the
+comparator's latch tail. Two more changes were tried on that deck, neither
+kept. Up to 100 Newton iterations a time point in place of 10 (itl4) stopped at
+the same point, so the solver does not run short of iterations. A clock of the
+same period with smooth 4 ns edges in place of the pulse source's corners
+(a tanh of a sine, with no breakpoints) stopped earlier, at 0.233 us, with the
+circuit static: the steps had doubled to 116 ns, the next one spanned the
+first clock edge, and from there every shorter step failed as well. So once
+a step across an edge fails, no shorter step from the same accepted point
+converges. One possible cause, read in ngspice's source and not measured:
+the kit's transistors are compiled Verilog-A models, whose load takes its
+voltages from the last Newton iterate, and the retry after a rejected step
+does not put the accepted point back there.
+
+What the stops share is the approach: long steps into the first rising edge
+of the search, where the circuit had been quiet since the blanking after the
+falling edge. The trim bench now limits its steps to 20 ns, which its 9.1 us
+can afford. The five decks that had stopped (tt samples 13, 33, 41 and 54 and
+slow sample 10, the last one of CI's ten) then finished, each in about 150 s
+of CPU at tt and 165 s at slow, no more than before. The maximum step of 2 ns
+that stopped slow sample 7 at 6.752 us was tried while the clock still came
+through the kit's buffer. The start-up bench runs 250 us and keeps 0.3 us;
+its record is ``make batch``. With both changes and the resized DAC, ``make
+samples`` finished all 180 runs (doc/records/trim_samples.csv) and ``make
+batch`` all 48 start-ups (doc/records/startup_batch.csv).
+
 Start-up from a charged operating point
 ---------------------------------------
 
@@ -179,6 +246,27 @@ small, and calsw holds OUT1 at VREP past the falling edge through an RC delay
 on rhigh and a MIM capacitor, which also covers the VREP kick. The calsw block
 bench (``make blocks``) measures the hold at 113 ns at tt, 141 ns at slow and
 78 ns at fast.
+
+Residual left by the DAC's major carry
+--------------------------------------
+
+In the 60-sample record, sample 12 left 0.83 mV of residual at tt, 0.92 mV
+at slow and 0.75 mV at fast, against the project's 0.6 mV. Operating points
+with the code forced gave a step of 1.11 mV (tt) from code 31 to 32, the
+major carry, where 31 units switch off and 32 on, against 0.80 mV for the
+steps beside it: a DNL of about +0.45 LSB from the mismatch of the 1 um by
+4 um unit sources. The search then took 31, which leaves 0.83 mV, where 32
+leaves 0.28 mV. Each unit source, each reference finger and each dummy is now
+2 um by 8 um, four times the area at the same W/L, so the LSB stays where it
+was and the spread of the carry halves. The half unit keeps twice the unit's
+length. On tt sample 12's deck, with the extraction's unit devices resized
+by hand, the search took 32 and left 0.205 mV. With the layout redrawn to
+match, ``make samples`` leaves at most 0.46 mV at tt, 0.49 mV at slow and
+0.44 mV at fast over its 180 runs. The larger units cost supply
+rejection at 1 MHz: in ``make model_records`` the transistors' PSRR at 1 MHz
+fell by 1.4 dB to 3.1 dB over its 36 points (45.2 dB at the least, slow at
+3.6 V and 10 mA, against 48.2 dB before), still 5 dB above the
+specification's 40 dB; at 100 kHz it moved by -0.7 dB to +1.3 dB.
 
 Quiescent current that carried the lag tail
 -------------------------------------------
@@ -207,3 +295,36 @@ does not reach the budget and would change the solver under the open stops;
 trap integration took 69 s but stopped at 5.75 us with 'timestep too small'.
 The budget stays open in signoff/pending. CI still ends within its 30
 minutes, because the runs of each corner go side by side on the 8 cores.
+With the trim bench's steps limited to 20 ns, four tt trim decks took 146 s
+to 151 s each, the same as before.
+
+Model searches that missed by a thousandth of an LSB
+-----------------------------------------------------
+
+The first ``make trim_sweep`` record counted four code misses at slow and
+four at fast, each at an offset within 0.001 LSB of a rounding boundary, and
+one stopped run at the model's defaults. Both were the model and its sweep,
+not the logic.
+
+The misses: the model's parameters are linear about the supply at which the
+model bench measured them, 2.4949 V at slow (the 0.5 ohm source resistance
+of the transistor bench at 10 mA), but the sweep ran the model at 2.5 V. Its
+supply coupling into OUT1 (g1_vin 6.7 nS against gm1 38.9 uS at slow) turned
+those 5 mV into 0.0011 LSB of offset, which the search rounded in and the
+rounding rule, which knows only the offset that the sweep sets, did not. Run
+by hand at slow, the four offsets took the code that leaves 0.501 LSB at
+2.5 V and the nearest code (0.499 LSB) at 2.4949 V. The sweep now runs each
+parameter set at the supply of its model bench.
+
+The stop: run 1420 at the model's defaults (enable at 2.28 us) stopped with
+'timestep too small' at the enable ramp's corner, naming the supply's branch.
+The model drew 0.26 nA from VIN in calibration, with the pass device and
+stage2 off, so the convergence test on that branch (a relative tolerance of
+that current plus 1 pA) could not be met against the capacitive currents on
+VIN at femtosecond steps. The model lacked the bias current that the ota,
+comparator and switches draw from VIN whatever the load; it now has it
+(i_bias, read by the model bench from the supply of those blocks), and the
+same deck finishes with the nearest code (17). A 100 kohm load on VIN in the
+bench had let it finish too, which showed the cause before the fix. The record
+made again with both changes and the resized DAC units has all 8000 searches
+finished, each on the nearest code, the worst leaving 0.499 LSB.

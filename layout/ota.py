@@ -176,8 +176,9 @@ def dac_rows():
             slots[slot] = net
     assert given == wanted
 
-    def source(nets, length=4.0):
-        return Group("pmosHV", 1.0, length, nets)
+    # units, reference fingers and dummies of 2 um by 8 um, as analog/ota.spice
+    def source(nets, length=8.0):
+        return Group("pmosHV", 2.0, length, nets)
 
     # steering pair on the unit's own node, which takes the middle stripe
     def switch(bit, node, mirrored=False):
@@ -195,7 +196,7 @@ def dac_rows():
     node = unit(0)
     bands = [Band([source(dummy("VIN")), switch(0, node), source([node, "DR", "VIN", "DR", "DR"]),
                    Group("pmosHV", 1.0, 0.5, ["FL", "VSW", "D_H", "HALF", "FR"]),
-                   source(["D_H", "DR", "VIN"] + dummy("VIN")[1:], 8.0)], well="VIN", gap=1.0)]
+                   source(["D_H", "DR", "VIN"] + dummy("VIN")[1:], 16.0)], well="VIN", gap=1.0)]
 
     # rows of unequal width, each centred, keep the array point symmetric
     for row in range(rows):

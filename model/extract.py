@@ -151,7 +151,7 @@ def model_parameters(op, ac, vin, transistor):
     whole regulator at the same condition.
     """
     missing = [name for name in ("vfba", "vo1", "vo2", "vin", "vgb", "vob", "voc", "irep") if name not in ac]
-    missing += [name for name in ("i_vo1", "i_vo2", "i_vstage", "off_i_vstage", "i_vob", "i_voc", "v_fbdc", "v_gate",
+    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "off_i_vstage", "i_vob", "i_voc", "v_fbdc", "v_gate",
                                   "v_vrep", "code33_i_vo1", "high_fba_i_vo1", "low_fba_i_vo1") if name not in op]
     missing += [name for name in ("out1", "gate", "vout", "fba", "ref") if name not in transistor]
     if missing:
@@ -264,6 +264,12 @@ def model_parameters(op, ac, vin, transistor):
     # the input offset that the loop holds, less the trim at mid code and the finite gain
     vos = (v_fba - v_ref) - lsb * (MID_CODE - TRIM_ZERO) + ((v_out1 - op["v_vrep"]) * g_out1 + leak_current) / gm1
     parameters.update(vos=vos, vin_dc=vin, trim_zero=TRIM_ZERO)
+
+    # bias current of the ota, comparator and switches, the blocks on the main supply
+    i_bias = -op["i_vmain"]
+    if i_bias <= 0:
+        raise MeasurementError(f"bias current from vin reads {i_bias:g}")
+    parameters.update(i_bias=i_bias)
 
     # by-products worth printing
     extras = {"c_pass_gs": c_pass_gate - cgd, "mirror_ratio": pass_id / load_id}

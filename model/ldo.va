@@ -24,6 +24,7 @@ parameter real c_fb_vin = 25e-15;
 parameter real k_fb_vin = 4.5e-21;
 parameter real tau_fb_vin = 0.28e-6 from [0:inf);
 parameter real vin_dc = 3.0;
+parameter real i_bias = 26e-6 from [0:inf);
 
 // lag network
 parameter real rz = 1.71e6 from (0:inf);
@@ -121,6 +122,9 @@ analog begin
     I(out1, gnd) <+ V(out1, vrep) / ro1;
     I(out1, gnd) <+ c_out1 * ddt(V(out1, gnd));
     I(gnd, out1) <+ g1_vin * (V(vin, gnd) - vin_dc) + c1_vin * ddt(V(vin, gnd));
+
+    // bias current of the ota, comparator and switches from vin, whatever the load
+    I(vin, gnd) <+ i_bias;
 
     // second-order part of the supply coupling, s^2 k / (1 + s tau), through a
     // state node that holds 1 us times the supply slope behind the pole

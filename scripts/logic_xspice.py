@@ -28,8 +28,10 @@ MODELS = """\
 .model logic_high d_pullup load=1f
 .model logic_low d_pulldown load=1f
 * a band between the thresholds, since with equal thresholds the bridge output
-* flipped between newton iterations and the transient stopped at any step size
-.model logic_in adc_bridge in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=1p fall_delay=1p
+* flipped between newton iterations and the transient stopped at any step size.
+* 100 ps of delay, a gate's, since with 1 ps the time step that had to follow
+* the crossing stopped the transient about 1.5 ns into clock edges
+.model logic_in adc_bridge in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} input_load=1f t_rise=50p t_fall=50p
 """
 

@@ -312,6 +312,10 @@ def test_parameter_set_from_a_file(tmp_path):
     assert (name, trim.lsb, trim.zero, vdd, vddl) == ("fast", 8e-4, 31.25, 3.6, 1.32)
     assert others == {"gm1": 4e-5}
     assert "clamp_g" in source
+    # with the model bench's supply given, the search runs there and not at the corner's vdd
+    path.write_text('{"lsb": 8e-4, "trim_zero": 31.25, "vin_dc": 3.594}')
+    name, trim, others, vdd, vddl, source = trim_sweep.parameter_set(f"fast={path}", "unused", tmp_path)
+    assert (vdd, vddl, others) == (3.594, 1.32, {"vin_dc": 3.594})
 
 
 @pytest.mark.parametrize("text", ['{"trim_zero": 31.25}', '{"lsb": "0.8m", "trim_zero": 31.25}', "{lsb: 1}", ""])

@@ -205,7 +205,7 @@ def block_tables(true):
 def block_op(true):
     vout, divider_current = 1.2, 1.2 / (true["r_top"] + true["r_bot"])
     return {
-        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vstage": -110e-6, "off_i_vstage": -10e-6, "i_vob": 0.01 - divider_current,
+        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -110e-6, "off_i_vstage": -10e-6, "i_vob": 0.01 - divider_current,
         "i_voc": -divider_current, "v_fbdc": vout * true["r_bot"] / (true["r_top"] + true["r_bot"]), "v_gate": 2.0,
         "v_vrep": 0.76, "code33_i_vo1": 2e-9 + 0.75e-3 * true["gm1"], "high_fba_i_vo1": -5e-6, "low_fba_i_vo1": 5e-6,
     }
@@ -239,6 +239,7 @@ def test_parameters_from_known_block_tables():
     assert parameters["lsb"] == pytest.approx(0.75e-3, rel=1e-6)
     assert parameters["cs_id"] == pytest.approx(100e-6, rel=1e-6)
     assert parameters["pass_id"] == pytest.approx(0.01, rel=1e-9)
+    assert parameters["i_bias"] == pytest.approx(26e-6, rel=1e-9)
     assert extras["mirror_ratio"] == pytest.approx(100, rel=1e-6)
     assert extras["c_pass_gs"] == pytest.approx(TRUE["cgs_pass"], rel=1e-6)
     # 1.2 mV held at fba, 0.5625 mV of it from the trim at mid code, 0.33 mV from out1 above vrep

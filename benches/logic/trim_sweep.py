@@ -64,6 +64,10 @@ def parameter_set(entry, config, work):
     if dropped:
         source += f" without {' '.join(dropped)}, which the model does not declare"
     vdd, vddl = corner_supplies(name)
+    # the parameters are linear about the model bench's supply, below vdd by the drop of its
+    # source resistance, and the supply coupling turns any other supply into an offset
+    # that the search rounds in but the rounding rule does not know
+    vdd = float(parameters.get("vin_dc", vdd))
     return name, trim, others, vdd, vddl, source
 
 
@@ -126,7 +130,7 @@ def main(argv=None):
         results = cosim.sweep(work / name, offsets, trim, image, osdi, args.jobs, others, vdd, vddl, keep_going=True)
         rows.extend(rows_of(name, offsets, results, trim))
         notes.append(f"# set {name}: {source}, lsb {trim.lsb * 1e3:.4f} mV, trim_zero {trim.zero:g}, "
-                     f"vdd {vdd:g} V, vddl {vddl:g} V")
+                     f"vin {vdd:.6g} V, vddl {vddl:g} V")
         finished = [(vos, result) for vos, result in zip(offsets, results) if not isinstance(result, Exception)]
         figures = logic_bench.tally([vos for vos, _ in finished], [result for _, result in finished], trim)
         figures["stopped"] = len(results) - len(finished)

@@ -97,7 +97,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 | `make crossings` | each block's shortest bench at the crossings of the ranges (benches/crossings.toml) | doc/crossings.rst |
 | `make blocks` | the comparator and calsw block benches at the three corners | |
 | `make model_records` | the model's phase margin, crossover and PSRR at tt, slow and fast, 2.5 V, 3.0 V and 3.6 V and 0.04 to 10 mA, with its parameters taken again from the block runs at each point, beside the transistors' PSRR | doc/records/model_sweep.csv |
-| `make trim_sweep` | the RTL's search around the model over 2000 offsets across the DAC's range, at the model's defaults and at each corner's parameters | doc/records/trim_sweep.csv |
+| `make trim_sweep` | the RTL's search around the model over 2000 offsets across the DAC's range, at the model's defaults and at each corner's parameters, each set at the supply where the model bench measured it | doc/records/trim_sweep.csv |
 | `make flow` | the logic through the stock OpenROAD flow, as the flow bench of CI runs it | |
 | `make datasheet` | doc/datasheet_values.rst and the datasheet's plots from the last `make signoff` | doc/datasheet.rst |
 | `make layout` | build/layout/ota.gds from layout/ota.py | doc/ota_layout.png |
@@ -120,7 +120,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row and budget that is not met, each with its reason and the attempts made; every part of the specification is built. One of the ten slow trim runs of CI (sample 7) still stops with 'timestep too small' at a clock edge, so signoff gives trim_error and trim_residual no figure (the datasheet reads them from the other 29 runs); in the 60-sample trim record (doc/records/trim_samples.csv) 6 of 180 runs stop and sample 12 leaves more than 0.6 mV of residual at every corner, and the start-up batch (doc/records/startup_batch.csv) finishes 47 of 48. Each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run). In the records around the model, the RTL's search (doc/records/trim_sweep.csv) took the farther code at 4 of 2000 offsets at slow and 4 at fast, each within 0.001 LSB of a rounding boundary, and one of its 8000 runs stopped at the enable edge.
+signoff/pending lists every row and budget that is not met, each with its reason and the attempts made; every part of the specification is built. It holds one item: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run), after three recorded attempts. The records outside CI finished every run: 48 of 48 start-ups in doc/records/startup_batch.csv, 180 of 180 trim runs in doc/records/trim_samples.csv (residual at most 0.49 mV, error at most 2.78 mV), and 8000 of 8000 searches around the model in doc/records/trim_sweep.csv, each on the nearest code.
 
 ## Design notes
 
