@@ -43,32 +43,32 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design on 2026-12-25 (SIGNOFF OPEN, 1163 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. The rows that are not met, or that gave no figure, are in signoff/pending.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit e5cdcbf on 2026-12-25 (SIGNOFF PASS, 956 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| regulates (startup.error_mV) | at most 5 mV | 0.82 | 3.10 | 0.15 |
-| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.72 to 3.10 | |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.20 to 0.82 | 0.35 to 1.44 in the 9 runs that finished, sample 7 stopped | 0.16 to 1.21 |
-| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.10 to 0.33 | 0.02 to 0.37 in the 9 runs that finished, sample 7 stopped | 0.04 to 0.51 |
-| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.05 to 4.57 | 0.04 to 4.42 | 0.06 to 4.80 |
+| regulates (startup.error_mV) | at most 5 mV | 0.79 | 3.06 | 0.13 |
+| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.69 to 3.06 | |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.25 to 0.99 | 0.48 to 1.54 | 0.21 to 1.57 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.03 to 0.39 | 0.02 to 0.41 | 0.00 to 0.43 |
+| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.00 to 3.65 | 0.02 to 3.53 | 0.05 to 3.89 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
-| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.1 to 83.9 | 65.9 to 84.4 | 74.4 to 83.4 |
-| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 78.7 to 79.1 | 81.7 to 81.9 | 75.6 to 76.3 |
-| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 52.7 | 49.4 | 55.4 |
-| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 61.3 | 57.1 | 60.3 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 66.6 to 83.9 | 65.2 to 84.3 | 74.1 to 83.2 |
+| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 78.7 to 79.0 | 81.6 to 81.9 | 75.5 to 76.2 |
+| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 49.8 | 46.6 | 53.3 |
+| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 60.9 | 56.7 | 60.1 |
 | load_regulation (loadreg.delta_mV) | at most 3 mV | 0.20 | 0.65 | 0.33 |
 | search_cycles (startup.search_cycles) | at most 10 | 8 | 8 | 8 |
-| settling (startup.settle_us) | at most 200 us | 49.8 | 80.4 | 36.4 |
-| bias_start (startup.bias_start_us) | at most 3 us | 1.20 | 1.51 | 1.05 |
-| lag_tail at 250 us (startup.tail_mV) | at most 2.5 mV | 0.41 (time constant 116 us) | 2.15 (188 us) | 0.08 (68 us) |
-| settled_error (startup.settled_error_mV) | at most 5 mV | 0.41 | 0.95 | 0.23 |
-| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.41 | 1.00 | 0.23 |
+| settling (startup.settle_us) | at most 200 us | 49.7 | 80.3 | 36.5 |
+| bias_start (startup.bias_start_us) | at most 3 us | 0.97 | 1.09 | 0.87 |
+| lag_tail at 250 us (startup.tail_mV) | at most 2.5 mV | 0.40 (time constant 115 us) | 2.08 (183 us) | 0.08 (68 us) |
+| settled_error (startup.settled_error_mV) | at most 5 mV | 0.39 | 0.98 | 0.21 |
+| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.39 | 0.97 | 0.21 |
 | quiescent at no load (quiescent.iq_uA) | at most 120 uA | 93.8 | | |
 | quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0.73 | | |
 | clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 2 | | |
-| model_agreement, PSRR at 100 kHz and 10 mA, model against transistors (model.psrr_100k_error_dB) | at most 3 dB | 0.063 | 0.090 | 0.027 |
-| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.7 | 78.5 | 75.8 |
+| model_agreement, PSRR at 100 kHz and 10 mA, model against transistors (model.psrr_100k_error_dB) | at most 3 dB | 0.080 | 0.096 | 0.032 |
+| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.6 | 78.4 | 75.7 |
 | logic_bench, 240 searches around the model (logic.failures) | 0 | 0 | | |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | |
 | flow_violations (flow.violations) | 0 | 0 | | |
@@ -77,9 +77,9 @@ Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made 
 
 The model, logic and flow rows run once or at each corner as their configuration says: the logic bench and the reset test do not depend on the analog corner, and the flow script times the routed logic at the standard cells' own slow and fast corners (its rows stand in the tt column). The three planted faults of signoff/ldo.toml were each caught in that run: the clamp replica's width by load_regulation, the stage2 diode load drawn at a tenth of its width by the model's phase margin, and READY a cycle early by the logic bench.
 
-The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.51 us after the start of the supply ramp in the slowest case of that run.
+The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.09 us after the start of the supply ramp in the slowest case of that run.
 
-The drawn ota passes `signoff run signoff/ota.toml` (SIGNOFF PASS in the same CI run): DRC clean, LVS matched, 33357 um2, open-loop gain 80.2 dB at tt, 81.7 dB at slow and 75.3 dB at fast on the extraction, and the planted layout fault caught by LVS.
+The drawn ota passes `signoff run signoff/ota.toml` (SIGNOFF PASS in the same CI run): DRC clean, LVS matched, 52131 um2, open-loop gain 80.2 dB at tt, 81.7 dB at slow and 75.3 dB at fast on the extraction, and the planted layout fault caught by LVS.
 
 ## Use
 
