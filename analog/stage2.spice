@@ -1,15 +1,11 @@
 * second stage: common source into a vin-referenced mirror, lag network, replicas, clamp
 
-.subckt stage2 VIN GND OUT1 GATE IBOUT RUN VREP
+.subckt stage2 VIN GND OUT1 GATE IBOUT RUN VREP VOUT
 
-* bias mirror from the ota
+* bias mirror from the ota, 2 uA
 xmb0 IBOUT IBOUT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
 xmb1 NB NB GND GND sg13_hv_nmos w=4u l=4u ng=1
 xmb2 NB IBOUT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
-
-* run inverter
-xmrn RUNB RUN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-xmrp RUNB RUN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * common source, 100 uA at 10 mA load, gate stays above 0.45 V at no load
 xmcs X OUT1 GND GND sg13_hv_nmos w=8u l=1u ng=1
@@ -19,15 +15,22 @@ xmen GATE RUN X GND sg13_hv_nmos w=20u l=0.45u ng=2
 * diode load, 1/100 of the pass device
 xmld GATE GATE VIN VIN sg13_hv_pmos w=15u l=0.4u ng=2
 
-* vrep, a half-width replica of the common source at the 1 mA load current
-xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=10u l=2u ng=1
+* floor current into the common source beside the diode load, so the common
+* source keeps its gm at no load while the pass device idles at the divider's
+* 40 uA; through the diode load it would idle at 100 times the floor
+xmfl GATE IBOUT VIN VIN sg13_hv_pmos w=8u l=2u ng=1             ; 4 uA, no-load crossover about twice the lag zero at fast
+
+* vrep, a half-width replica of the common source at the 1 mA load current,
+* floor included
+xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=14u l=2u ng=1
 xmr2 VREP VREP GND GND sg13_hv_nmos w=4u l=1u ng=1
 
-* park level for cz, its own replica so a discharged cz never drags vrep
-* it sits at the full-load density (12.5 uA/um), where start-up is specified,
-* so the lag tail after the loop closes at 10 mA is short
-xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10u l=2u ng=1
-xmk2 VPARK VPARK GND GND sg13_hv_nmos w=0.4u l=1u ng=1
+* park level for cz at the full-load gate voltage, where start-up is specified,
+* on its own replica so a discharged cz never drags vrep
+* a copy at the common source's length read 75 mV low at slow, so the replica
+* is longer at the same w/l ratio
+xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10.4u l=2u ng=1         ; 5.2 uA, 104 uA scaled by w/l
+xmk2 VPARK VPARK GND GND sg13_hv_nmos w=1u l=2.5u ng=1          ; within 12 mV of the run level at every corner
 
 * lag network, rz with gm1 of the ota gives the mid-band gain
 xrz1 OUT1 RZA GND rhigh w=1u l=289u
@@ -35,15 +38,8 @@ xrz2 RZA RZB GND rhigh w=1u l=289u
 xrz3 RZB RZC GND rhigh w=1u l=289u
 xrz4 RZC RZD GND rhigh w=1u l=289u
 xmz1 RZD RUN CZ GND sg13_hv_nmos w=2u l=0.45u ng=1
-xmz2 CZ RUNB VPARK GND sg13_hv_nmos w=2u l=0.45u ng=1
-xcz1 CZ GND cap_cmim w=75u l=75u
-xcz2 CZ GND cap_cmim w=75u l=75u
-xcz3 CZ GND cap_cmim w=75u l=75u
-xcz4 CZ GND cap_cmim w=75u l=75u
-xcz5 CZ GND cap_cmim w=75u l=75u
-xcz6 CZ GND cap_cmim w=75u l=75u
-xcz7 CZ GND cap_cmim w=75u l=75u
-xcz8 CZ GND cap_cmim w=75u l=75u
+xmz2 CZ PARK VPARK GND sg13_hv_nmos w=2u l=0.45u ng=1
+xcz1 CZ GND cap_cmim w=60u l=60u                               ; 5.5 pF, rz cz 15 us at slow for a 50 us load-step recovery
 
 * current limit: out1 is clamped at the gate voltage of a replica run at the
 * limit density (40 uA/um, about 320 uA in the common source)
@@ -54,6 +50,27 @@ xmls VLG NB GND GND sg13_hv_nmos w=2u l=4u ng=1
 * clamp device twice the follower, so it sinks 2 uA at the replica level
 * both wells sit on their sources, so body effect cannot shift the clamp level
 xmcl CLD VLG OUT1 OUT1 sg13_hv_pmos w=2u l=0.5u ng=1
-xmcs2 CLD RUN GND GND sg13_hv_nmos w=4u l=0.45u ng=1
+xmcs2 CLD RUN CLS GND sg13_hv_nmos w=4u l=0.45u ng=1
+
+* clamp current sense, lim falls while the output charges at the limit
+xmcd CLS CLS GND GND sg13_hv_nmos w=1u l=2u ng=1
+xmcm LIM CLS GND GND sg13_hv_nmos w=1u l=2u ng=1
+xmlp LIM IBOUT VIN VIN sg13_hv_pmos w=1u l=2u ng=1              ; 0.5 uA against a few uA of clamp current
+
+* cz parked while cal is high and while the clamp holds out1, nand(run, lim)
+* so the charge at the current limit cannot pull cz to the clamp level
+xmpa1 PARK RUN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xmpa2 PARK LIM VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xmpa3 PARK RUN PN GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmpa4 PN LIM GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* release sink
+* after a load release the pass device is off and only the load would
+* discharge the output, so once out1 asks for less than half the floor a
+* sink at vout takes the excess and out1 stays near its light-load level
+xmss SNS OUT1 GND GND sg13_hv_nmos w=4u l=1u ng=1               ; half the common source
+xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=2u l=2u ng=1              ; 1 uA, trips at 2 uA in the common source
+xmsk VOUT SNS SKS GND sg13_hv_nmos w=2u l=1u ng=1               ; a few hundred uA with its gate at vin
+xmse SKS RUN GND GND sg13_hv_nmos w=4u l=0.45u ng=1             ; off in calibration
 
 .ends stage2

@@ -27,9 +27,10 @@ xbt4 trim4 code4 vddl 0 sg13g2_buf_1
 xbt5 trim5 code5 vddl 0 sg13g2_buf_1
 
 xota vin 0 ibias ref fba out1 ibout trim0 trim1 trim2 trim3 trim4 trim5 half ota
-xstage2 vin 0 out1 gate ibout run vrep stage2
+xstage2 vin 0 out1 gate ibout run vrep vout stage2
 xcomparator vin vddl 0 out1 vrep clk cal dout valid comparator
 rgate vin gate 100k
+vvout vout 0 1.2
 cwout1 out1 0 20f
 cwvrep vrep 0 30f
 

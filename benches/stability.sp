@@ -6,7 +6,7 @@ loop gain by injection at fba, run mode
 
 * the core's blocks, with the loop opened between the switch and the amplifier input
 xota vin 0 ibias ref fba ampout ibout trim0 trim1 trim2 trim3 trim4 trim5 half ota
-xstage2 vin 0 ampout gate ibout run vrep stage2
+xstage2 vin 0 ampout gate ibout run vrep vout stage2
 xpass vin gate vout fbd 0 pass
 xcomparator vin vddl 0 ampout vrep clk cal dout valid comparator
 xcalsw vin vddl 0 cal clk valid gate fbd fbsw ref ampout vrep run calsw

@@ -47,6 +47,9 @@ if finished
   meas tran final avg v(vout) from=240u to=250u
   let outside = (abs(v(vout) - final) gt 0.005) * time
   let settle_us = (vecmax(outside) - enabled) * 1e6
+  if settle_us lt 0
+    let settle_us = 0
+  end
   let error_mV = abs(final - 1.2) * 1000
   let bias_start_us = bias_up * 1e6
   echo "settle_us = $&settle_us"
@@ -67,13 +70,29 @@ if finished
   meas tran tail1 avg v(vout) from=140u to=150u
   meas tran tail2 avg v(vout) from=190u to=200u
   meas tran tail3 avg v(vout) from=240u to=250u
-  let ratio = (tail2 - tail3) / (tail1 - tail2)
-  if ratio gt 0 and ratio lt 1
+  * a tail below 10 uV a step, or one that does not fall monotonically, is
+  * below what the fit resolves, and the larger step stands for it
+  let step1 = tail1 - tail2
+  let step2 = tail2 - tail3
+  let settled = tail3
+  let tail_mV = abs(step1) * 1000
+  if abs(step2) gt abs(step1)
+    let tail_mV = abs(step2) * 1000
+  end
+  let settling = 1
+  if step1 * step2 gt 0 and abs(step2) lt 0.9 * abs(step1)
+    let ratio = step2 / step1
     let tail_tau_us = 50 / ln(1 / ratio)
-    let settled = tail3 - (tail2 - tail3) * ratio / (1 - ratio)
+    let settled = tail3 - step2 * ratio / (1 - ratio)
     let tail_mV = abs(tail3 - settled) * 1000
-    let settled_error_mV = abs(settled - 1.2) * 1000
     echo "tail_tau_us = $&tail_tau_us"
+  end
+  * a tail that grows or holds its step is not settling, and prints nothing
+  if step1 * step2 gt 0 and abs(step2) ge 0.9 * abs(step1) and abs(step2) gt 1e-5
+    let settling = 0
+  end
+  if settling
+    let settled_error_mV = abs(settled - 1.2) * 1000
     echo "tail_mV = $&tail_mV"
     echo "settled_error_mV = $&settled_error_mV"
   end

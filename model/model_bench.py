@@ -173,7 +173,7 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         "",
         "* the core's blocks, out1 split between the ota and the rest, fba held with the divider on it",
         "xota vin 0 ibias ref fba o1 ibout trim0 trim1 trim2 trim3 trim4 trim5 half ota",
-        "xstage2 vin2 0 o2 gate ibout run vrep stage2",
+        "xstage2 vin2 0 o2 gate ibout run vrep vout stage2",
         "xpass vin3 gate vout fbd 0 pass",
         "xcomparator vin vddl 0 o2 vrep clk cal dout valid comparator",
         "xcalsw vin vddl 0 cal clk valid gate fbd fba ref o2 vrep run calsw",

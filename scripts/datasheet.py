@@ -22,6 +22,8 @@ SOURCES = {
     "stability": "run mode, extracted ota",
     "psrr": "run mode, extracted ota",
     "loadreg": "run mode, extracted ota",
+    "load_step": "run mode, extracted ota",
+    "line_step": "run mode, extracted ota",
     "model": "model against whole circuit",
     "logic": "RTL in d_cosim around the model; reset test in Icarus",
     "flow": "routed logic",
@@ -237,6 +239,36 @@ def plot_startup(spec, out, pyplot):
     figure.savefig(out / "startup.png", dpi=90)
 
 
+def window(wave, start_us, stop_us):
+    """Time in us and VOUT - 1.2 V in mV between two times."""
+    kept = [(time * 1e6, (volts - 1.2) * 1e3) for time, volts in zip(wave["time"], wave["v(vout)"])
+            if start_us <= time * 1e6 <= stop_us]
+    return [time for time, _ in kept], [millivolts for _, millivolts in kept]
+
+
+def plot_transients(spec, out, pyplot):
+    figure, (rise, release, line) = pyplot.subplots(1, 3, figsize=(9, 3.2))
+    supply = line.twinx()
+    for corner in CORNERS:
+        load = read_columns(run_folder(spec, "load_step", corner) / "load_step.txt")
+        rise.plot(*window(load, 15, 80), color=COLOURS[corner], label=corner)
+        release.plot(*window(load, 215, 280), color=COLOURS[corner])
+        wave = read_columns(run_folder(spec, "line_step", corner) / "line_step.txt")
+        line.plot(*window(wave, 0, 240), color=COLOURS[corner])
+        supply.plot([time * 1e6 for time in wave["time"]], wave["v(vin)"], color="grey", linewidth=0.6)
+    for axes in (rise, release, line):
+        axes.set_xlabel("time (us)")
+    rise.set_ylabel("VOUT - 1.2 V (mV)")
+    rise.set_title("load step 0.1 to 10 mA", fontsize=9)
+    rise.legend(fontsize=7)
+    release.set_title("load release 10 to 0.1 mA", fontsize=9)
+    line.set_title("line step 2.5 to 3.6 V at 10 mA", fontsize=9)
+    supply.set_ylabel("VIN (V)", color="grey")
+    supply.set_ylim(2, 4)
+    figure.tight_layout()
+    figure.savefig(out / "transients.png", dpi=90)
+
+
 def plot_offsets(values, out, pyplot):
     figure, axes = pyplot.subplots(figsize=(5.5, 3.2))
     for place, corner in enumerate(CORNERS):
@@ -275,6 +307,7 @@ def main(argv=None):
     plot_loop_gain(spec, out, pyplot)
     plot_psrr(spec, out, pyplot)
     plot_startup(spec, out, pyplot)
+    plot_transients(spec, out, pyplot)
     plot_offsets(values, out, pyplot)
 
 

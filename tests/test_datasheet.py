@@ -110,3 +110,56 @@ def test_runs_outside_the_rows_points_are_left_out(tmp_path):
     row = dict(ROWS[1], at={"iload": 0.01})
     found, silent = datasheet.from_run_logs(tmp_path, row)
     assert dict(found) == {"tt": [52.7]} and silent == []
+
+
+@pytest.fixture
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    yield pyplot
+    pyplot.close("all")
+
+
+def step_wave(stop_us, edges_us, low, high):
+    """Rows of time and a level that toggles between low and high at each edge."""
+    rows = []
+    for time_us in range(0, stop_us + 1, 5):
+        level = low if sum(time_us >= edge for edge in edges_us) % 2 == 0 else high
+        rows.append((time_us * 1e-6, level))
+    return rows
+
+
+def transient_runs(spec, corners=datasheet.CORNERS):
+    for corner in corners:
+        load = spec / "load_step" / corner
+        load.mkdir(parents=True)
+        rows = [f"{time:.6e} {1.2 - volts:.6e}" for time, volts in step_wave(420, (20, 220), 0.0, 0.004)]
+        (load / "load_step.txt").write_text(" time v(vout)\n" + "\n".join(rows) + "\n")
+        line = spec / "line_step" / corner
+        line.mkdir(parents=True)
+        rows = [f"{time:.6e} {1.2 + (vin - 2.5) * 1e-3:.6e} {vin:.6e}"
+                for time, vin in step_wave(240, (25, 135), 2.5, 3.6)]
+        (line / "line_step.txt").write_text(" time v(vout) v(vin)\n" + "\n".join(rows) + "\n")
+
+
+def test_transients_plot(tmp_path, pyplot):
+    transient_runs(tmp_path / "spec")
+    datasheet.plot_transients(tmp_path / "spec", tmp_path, pyplot)
+    assert (tmp_path / "transients.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_transients_need_every_corner(tmp_path, pyplot):
+    transient_runs(tmp_path / "spec", ("tt", "slow"))
+    with pytest.raises(FileNotFoundError):
+        datasheet.plot_transients(tmp_path / "spec", tmp_path, pyplot)
+    assert not (tmp_path / "transients.png").exists()
+
+
+def test_transients_refuse_a_short_row(tmp_path, pyplot):
+    transient_runs(tmp_path / "spec")
+    path = tmp_path / "spec" / "line_step" / "fast" / "line_step.txt"
+    path.write_text(path.read_text() + "2.400000e-04 1.200000e+00\n")
+    with pytest.raises(ValueError):
+        datasheet.plot_transients(tmp_path / "spec", tmp_path, pyplot)
+    assert not (tmp_path / "transients.png").exists()
