@@ -59,7 +59,7 @@ batch: setup rtl layout
 	  signoff sim $(SIM_JOBS) benches/batch.toml batch --corner $$corner --at clock_delay=$(PHASES) --out build/batch/$$corner || failed="$$failed $$corner"; \
 	done; \
 	$(PYTHON) scripts/run_table.py build/batch/slow/spec/batch build/batch/fast/spec/batch \
-	  --figures error_mV,search_cycles,settle_us,tail_mV,tail_tau_us,settled_error_mV --out doc/records/startup_batch.csv --note "make batch" || exit 1; \
+	  --figures error_mV,search_cycles,settle_us,tail_mV,settled_error_mV --out doc/records/startup_batch.csv --note "make batch" || exit 1; \
 	if [ -n "$$failed" ]; then echo "runs failed at:$$failed (recorded in doc/records/startup_batch.csv)"; exit 1; fi
 
 # 60 mismatch samples of the trim at each corner
