@@ -18,18 +18,18 @@ xmld GATE GATE VIN VIN sg13_hv_pmos w=15u l=0.4u ng=2
 * floor current into the common source beside the diode load, so the common
 * source keeps its gm at no load while the pass device idles at the divider's
 * 40 uA; through the diode load it would idle at 100 times the floor
-xmfl GATE IBOUT VIN VIN sg13_hv_pmos w=8u l=2u ng=1             ; 4 uA, no-load crossover about twice the lag zero at fast
+xmfl GATE IBOUT VIN VIN sg13_hv_pmos w=12u l=2u ng=1            ; 6 uA, no-load crossover twice the lag zero at fast
 
 * vrep, a half-width replica of the common source at the 1 mA load current,
 * floor included
-xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=14u l=2u ng=1
+xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=16u l=2u ng=1
 xmr2 VREP VREP GND GND sg13_hv_nmos w=4u l=1u ng=1
 
 * park level for cz at the full-load gate voltage, where start-up is specified,
 * on its own replica so a discharged cz never drags vrep
 * a copy at the common source's length read 75 mV low at slow, so the replica
 * is longer at the same w/l ratio
-xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10.4u l=2u ng=1         ; 5.2 uA, 104 uA scaled by w/l
+xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10.6u l=2u ng=1         ; 5.3 uA, 106 uA scaled by w/l
 xmk2 VPARK VPARK GND GND sg13_hv_nmos w=1u l=2.5u ng=1          ; within 12 mV of the run level at every corner
 
 * lag network, rz with gm1 of the ota gives the mid-band gain
@@ -39,7 +39,7 @@ xrz3 RZB RZC GND rhigh w=1u l=289u
 xrz4 RZC RZD GND rhigh w=1u l=289u
 xmz1 RZD RUN CZ GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmz2 CZ PARK VPARK GND sg13_hv_nmos w=2u l=0.45u ng=1
-xcz1 CZ GND cap_cmim w=60u l=60u                               ; 5.5 pF, rz cz 15 us at slow for a 50 us load-step recovery
+xcz1 CZ GND cap_cmim w=62u l=62u                               ; 5.9 pF, rz cz 16 us at slow for a 50 us load-step recovery
 
 * current limit: out1 is clamped at the gate voltage of a replica run at the
 * limit density (40 uA/um, about 320 uA in the common source)
@@ -69,7 +69,7 @@ xmpa4 PN LIM GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 * discharge the output, so once out1 asks for less than half the floor a
 * sink at vout takes the excess and out1 stays near its light-load level
 xmss SNS OUT1 GND GND sg13_hv_nmos w=4u l=1u ng=1               ; half the common source
-xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=2u l=2u ng=1              ; 1 uA, trips at 2 uA in the common source
+xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=3u l=2u ng=1              ; 1.5 uA, trips at 3 uA in the common source
 xmsk VOUT SNS SKS GND sg13_hv_nmos w=2u l=1u ng=1               ; a few hundred uA with its gate at vin
 xmse SKS RUN GND GND sg13_hv_nmos w=4u l=0.45u ng=1             ; off in calibration
 
