@@ -74,7 +74,7 @@ samples: setup rtl layout
 
 # each block's shortest bench at the crossings of the ranges
 CROSSINGS = slow_cold_high fast_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES = ota_gain offset comparator calsw loadreg stability psrr
+CROSSING_BENCHES = ota_gain offset comparator calsw loadreg stability psrr load_step
 
 crossings: setup rtl layout
 	mkdir -p build/crossings
@@ -82,7 +82,11 @@ crossings: setup rtl layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(SIM_JOBS) benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner/$$bench \
 	    > build/crossings/$$corner.$$bench.log 2>&1 || failed="$$failed $$corner.$$bench"; \
-	done; done; \
+	done; \
+	signoff sim $(SIM_JOBS) benches/crossings.toml stability --corner $$corner --samples 0 --at iload=0 --at vdd=2.5,3.6 \
+	  --out build/crossings/$$corner/stability_no_load > build/crossings/$$corner.stability_no_load.log 2>&1 \
+	  || failed="$$failed $$corner.stability_no_load"; \
+	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 # the logic through the stock OpenROAD flow, timed at slow and fast
