@@ -151,7 +151,8 @@ def model_parameters(op, ac, vin, transistor):
     whole regulator at the same condition.
     """
     missing = [name for name in ("vfba", "vo1", "vo2", "vin", "vgb", "vob", "voc", "irep") if name not in ac]
-    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "off_i_vstage", "i_vob", "i_voc", "v_fbdc", "v_gate",
+    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "off_i_vstage", "gate_vin_i_vstage",
+                                  "floor_i_vstage", "sense_i_vstage", "i_vob", "i_voc", "v_fbdc", "v_gate",
                                   "v_vrep", "code33_i_vo1", "high_fba_i_vo1", "low_fba_i_vo1") if name not in op]
     missing += [name for name in ("out1", "gate", "vout", "fba", "ref") if name not in transistor]
     if missing:
@@ -243,12 +244,20 @@ def model_parameters(op, ac, vin, transistor):
         raise MeasurementError(f"divider reads {r_top:g} and {r_bot:g} ohm")
 
     # large-signal anchors
-    load_id = op["off_i_vstage"] - op["i_vstage"]
+    # stage2 draws the common source's current, less the floor's share that its own
+    # source supplies beside the diode load, plus the release sink's reference; the
+    # runs with the gate held give the floor and the reference apart
+    i_floor = op["gate_vin_i_vstage"] - op["floor_i_vstage"]
+    i_sense = op["gate_vin_i_vstage"] - op["sense_i_vstage"]
+    if i_floor < 0 or i_sense < 0:
+        raise MeasurementError(f"floor current {i_floor:g} or sense reference {i_sense:g} is negative")
+    cs_id = op["off_i_vstage"] - op["i_vstage"] - i_sense
+    load_id = cs_id - i_floor
     pass_id = op["i_vob"] + divider_current
     if load_id <= 0 or pass_id <= 0:
         raise MeasurementError(f"diode load current {load_id:g} or pass current {pass_id:g} is not positive")
     parameters.update(
-        cs_vgs=v_out1, cs_vds=op["v_gate"], cs_id=load_id, cs_gm=cs_gm, cs_gds=cs_gds,
+        cs_vgs=v_out1, cs_vds=op["v_gate"], cs_id=cs_id, cs_gm=cs_gm, cs_gds=cs_gds, i_floor=i_floor,
         load_vsg=vin - op["v_gate"], load_id=load_id, load_g=load_g,
         c_gate=c_gate, cgs=c_vin, cgd=cgd, pass_gm=pass_gm, pass_gds=pass_gds,
         pass_vsg=vin - v_gate, pass_vsd=vin - v_vout, pass_id=pass_id,

@@ -33,11 +33,12 @@ parameter real cz = 67.7e-12 from (0:inf);
 // stage2 at its operating point
 parameter real cs_vgs = 1.09 from (0:inf);
 parameter real cs_vds = 2.01 from (0:inf);
-parameter real cs_id = 97e-6 from (0:inf);
+parameter real cs_id = 103e-6 from (0:inf);
 parameter real cs_gm = 418e-6 from (0:inf);
 parameter real cs_gds = 3.3e-6 from [0:inf);
 parameter real load_vsg = 0.99 from (0:inf);
 parameter real load_id = 97e-6 from (0:inf);
+parameter real i_floor = 6e-6 from [0:inf);
 parameter real load_g = 482e-6 from (0:inf);
 parameter real c_gate = 0.21e-12 from [0:inf);
 parameter real leak_g = 8e-8 from [0:inf);
@@ -164,12 +165,13 @@ analog begin
     vt_pass = pass_vsg - 2 * pass_id / pass_gm;
     k_pass = pass_gm * pass_gm / (4 * pass_id);
 
-    // stage2, common source into the diode load at vin
+    // stage2, common source into the diode load at vin and the floor current beside it
     i_cs = run * k_cs * square(knee(V(out1, gnd) - vt_cs, 0.01))
          * exp(cs_gds / cs_id * (V(gate, gnd) - cs_vds)) * tanh(V(gate, gnd) / 0.05);
     i_load = k_load * square(knee(V(vin, gate) - vt_load, 0.01)) * tanh(V(vin, gate) / 0.05);
     I(gate, gnd) <+ i_cs;
     I(vin, gate) <+ i_load;
+    I(vin, gate) <+ run * i_floor * tanh(V(vin, gate) / 0.05);
     I(gate, gnd) <+ c_gate * ddt(V(gate, gnd));
 
     // keeps the gate defined when every device on it is off

@@ -134,6 +134,9 @@ EXCITATIONS = {
     "vo2": ["vo2"],
     "vin": ["vmain", "vstage", "vpass"],
 }
+# the gate held this far below vin for the floor current: the floor source stays
+# saturated and the diode load carries nanoamps
+FLOOR_VSG = 0.3
 PROBES = ["i(vo1)", "i(vo2)", "v(gate)", "i(vstage)", "i(vob)", "i(vgb)", "i(voc)", "v(vrep)", "i(vfba)"]
 
 
@@ -177,6 +180,12 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         "xpass vin3 gate vout fbd 0 pass",
         "xcomparator vin vddl 0 o2 vrep clk cal dout valid comparator",
         "xcalsw vin vddl 0 cal clk valid gate fbd fba ref o2 vrep run calsw",
+        "",
+        "* gate hold for stage2's floor current, closed only in its own operating points",
+        "sgate gate gatehold holdon 0 gateswitch",
+        ".model gateswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        f"vgatehold gatehold 0 dc {vin!r}",
+        "vholdon holdon 0 dc 0",
         "cwout1 o2 0 20f",
         "cwvrep vrep 0 30f",
         "cwgate gate 0 200f",
@@ -223,6 +232,17 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         "alter vo2 dc = 0",
         "op",
         f"wrdata {folder}/block_off.txt i(vstage)",
+        "alter vholdon dc = 1",
+        "op",
+        f"wrdata {folder}/block_gate_vin.txt i(vstage)",
+        f"alter vgatehold dc = {vin - FLOOR_VSG!r}",
+        "op",
+        f"wrdata {folder}/block_floor.txt i(vstage)",
+        f"alter vgatehold dc = {vin!r}",
+        f"alter vo2 dc = {out1!r}",
+        "op",
+        f"wrdata {folder}/block_sense.txt i(vstage)",
+        "alter vholdon dc = 0",
         f"alter vo2 dc = {out1!r}",
     ]
     for name, sources in EXCITATIONS.items():
@@ -246,6 +266,9 @@ def run_blocks(header, netlist, folder, vddl, transistor):
         "high_fba_i_vo1": scalar_row(read(folder, "block_high_fba.txt"))["i(vo1)"],
         "low_fba_i_vo1": scalar_row(read(folder, "block_low_fba.txt"))["i(vo1)"],
         "off_i_vstage": scalar_row(read(folder, "block_off.txt"))["i(vstage)"],
+        "gate_vin_i_vstage": scalar_row(read(folder, "block_gate_vin.txt"))["i(vstage)"],
+        "floor_i_vstage": scalar_row(read(folder, "block_floor.txt"))["i(vstage)"],
+        "sense_i_vstage": scalar_row(read(folder, "block_sense.txt"))["i(vstage)"],
     }
     tables = {name: read(folder, f"ac_{name}.txt") for name in EXCITATIONS}
     ac = {"vfba": tables["vfba"], "irep": tables["vfba"], "vgb": tables["vfba"], "voc": tables["vfba"],

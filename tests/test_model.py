@@ -205,7 +205,9 @@ def block_tables(true):
 def block_op(true):
     vout, divider_current = 1.2, 1.2 / (true["r_top"] + true["r_bot"])
     return {
-        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -110e-6, "off_i_vstage": -10e-6, "i_vob": 0.01 - divider_current,
+        # stage2 draws 10 uA of bias, the 6 uA floor, 100 uA through the diode load and 1.5 uA of sense reference
+        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -117.5e-6, "off_i_vstage": -10e-6,
+        "gate_vin_i_vstage": -10e-6, "floor_i_vstage": -16e-6, "sense_i_vstage": -11.5e-6, "i_vob": 0.01 - divider_current,
         "i_voc": -divider_current, "v_fbdc": vout * true["r_bot"] / (true["r_top"] + true["r_bot"]), "v_gate": 2.0,
         "v_vrep": 0.76, "code33_i_vo1": 2e-9 + 0.75e-3 * true["gm1"], "high_fba_i_vo1": -5e-6, "low_fba_i_vo1": 5e-6,
     }
@@ -237,7 +239,9 @@ def test_parameters_from_known_block_tables():
     assert parameters["g_fb_vin"] == pytest.approx(TRUE["g_fb"], rel=1e-2)
     assert parameters["c_fb_vin"] == pytest.approx(TRUE["c_fb"], rel=1e-2)
     assert parameters["lsb"] == pytest.approx(0.75e-3, rel=1e-6)
-    assert parameters["cs_id"] == pytest.approx(100e-6, rel=1e-6)
+    assert parameters["cs_id"] == pytest.approx(106e-6, rel=1e-6)
+    assert parameters["load_id"] == pytest.approx(100e-6, rel=1e-6)
+    assert parameters["i_floor"] == pytest.approx(6e-6, rel=1e-6)
     assert parameters["pass_id"] == pytest.approx(0.01, rel=1e-9)
     assert parameters["i_bias"] == pytest.approx(26e-6, rel=1e-9)
     assert extras["mirror_ratio"] == pytest.approx(100, rel=1e-6)
@@ -253,6 +257,20 @@ def test_parameters_with_a_missing_excitation_fail():
     del tables["vin"]
     with pytest.raises(MeasurementError):
         extract.model_parameters(block_op(TRUE), tables, 3.0, TRANSISTOR)
+
+
+@pytest.mark.parametrize("key, value", [("floor_i_vstage", -4e-6), ("sense_i_vstage", -9e-6)], ids=["floor", "sense"])
+def test_parameters_with_a_reversed_stage2_current_fail(key, value):
+    op = dict(block_op(TRUE), **{key: value})
+    with pytest.raises(MeasurementError):
+        extract.model_parameters(op, block_tables(TRUE), 3.0, TRANSISTOR)
+
+
+def test_parameters_without_the_held_gate_runs_fail():
+    op = block_op(TRUE)
+    del op["floor_i_vstage"]
+    with pytest.raises(MeasurementError):
+        extract.model_parameters(op, block_tables(TRUE), 3.0, TRANSISTOR)
 
 
 def test_parameters_with_a_reversed_gain_fail():
