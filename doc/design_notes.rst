@@ -328,3 +328,122 @@ same deck finishes with the nearest code (17). A 100 kohm load on VIN in the
 bench had let it finish too, which showed the cause before the fix. The record
 made again with both changes and the resized DAC units has all 8000 searches
 finished, each on the nearest code, the worst leaving 0.499 LSB.
+
+Load steps that recovered with Rz Cz
+------------------------------------
+
+With Cz at 67 pF, a 0.1 mA to 10 mA load step in 1 us left the output on a
+plateau that decayed with Rz Cz, 115 us at tt and 183 us at slow, so it was
+outside the 5 mV band for about 100 us after every full load change. Between
+the lag zero and fu the loop's transconductance is flat, and after a step OUT1
+has to move to its new level while Cz still holds the old one, so the output
+is left off by dV_OUT1 / (beta gm1 Rz). That size is bound by fu, which the
+OUT1 pole caps, so the time constant was shortened instead: Cz is now one
+62 um cap_cmim of 5.9 pF, and Rz is kept, since it sets gm1 Rz.
+
+With Cz that small the lag zero rises to 10 kHz to 27 kHz, and at no load the
+common source carried only the pass device's 40 uA divided by 100, which put
+fu near 8 kHz. A current source of 6 uA at VIN now feeds GATE beside the diode
+load, so the common source runs at 6 uA or more at every load while the diode
+load, and the pass device that mirrors it, carry only what the load needs.
+Through the diode load the same 6 uA would have idled the pass device at
+600 uA. VREP and the park replica include the floor current, and the
+quiescent current rose by about 11 uA to 104.6 uA at tt.
+
+The loop at each corner, from the CI run at commit CIRUN: the lag zero is
+1/(2 pi Rz Cz) with Rz and Cz as the model bench reads them at 10 mA, fu is
+from the stability bench at 2.5 V and 3.6 V, and the plateau is the load-step
+bench's OUT1 levels at 0.1 mA and 10 mA over beta gm1 Rz, with gm1 from the
+model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rz Cz
+     - Lag zero
+     - fu, no load
+     - fu, 0.1 mA
+     - fu, 10 mA
+     - OUT1, 0.1 to 10 mA
+     - Plateau
+   * - tt
+     - 10.0 us
+     - 15.9 kHz
+     - 65 to 79 kHz
+     - 69 to 81 kHz
+     - 236 to 269 kHz
+     - 0.723 to 1.107 V
+     - 8.1 mV
+   * - slow
+     - 16.0 us
+     - 10.0 kHz
+     - 71 to 92 kHz
+     - 75 to 91 kHz
+     - 160 to 234 kHz
+     - 0.812 to 1.167 V
+     - 7.4 mV
+   * - fast
+     - 5.9 us
+     - 26.9 kHz
+     - 61 to 70 kHz
+     - 65 to 73 kHz
+     - 236 to 257 kHz
+     - 0.632 to 1.044 V
+     - 8.9 mV
+
+The no-load crossover is 2.25 times the lag zero at fast, its binding case,
+and the load-step bench's peaks (8.3 mV to 8.8 mV) agree with the plateau.
+
+Load releases that waited for the load
+--------------------------------------
+
+The first trial cut Cz alone, and with a floor current of 4 uA the step
+recovered within 27 us to 49 us at slow, but the release took 84 us to
+111 us. After the release the output overshoots by about 8 mV, the loop turns
+the pass device fully off, and only the 0.1 mA load and the divider's 40 uA
+discharge the 1 uF, at about 0.14 mV/us. Meanwhile the amplifier drives Cz far
+below its light-load level, so the output then undershoots and waits for Cz.
+A smaller Cz made this worse, because Cz wound further in the same time.
+
+stage2 now has a release sink at VOUT. A half-width copy of the common source
+compares the current that OUT1 asks for with 1.5 uA, and once the common
+source would carry less than 3 uA, half the floor, its drain rises and turns
+on an NMOS from VOUT to ground. The sink then takes the excess charge and OUT1
+stays near its light-load level, so Cz hardly winds. At every steady load the
+common source carries at least the 6 uA floor, so the sink is off, and it is
+disabled with RUN in calibration. The sink adds a second path with the same
+sign as the pass device, inside the loop, so it sets no DC error. At slow the
+release now recovers in about 32 us.
+
+Cz parked away from the run level
+---------------------------------
+
+The park replica, a 0.4 um by 1 um NMOS at the full-load density, read 75 mV
+below the 8 um common source at slow, 40 mV at tt and 25 mV at fast
+(operating points of copies at the same density), so Cz was parked well below
+the run level even when the replica had time to reach it. A 1 um by 2.5 um
+copy at the same W/L ratio lies within 12 mV of it at every corner
+(+3.8 mV tt, -5.8 mV slow, +11.8 mV fast) and is the replica now.
+
+During the start-up the output charges at the current limit for about 70 us
+at slow, and OUT1 sits at the clamp, about 0.27 V above its run level. With
+Cz joined to OUT1 it followed the clamp and had to come back afterwards. The
+clamp's current now runs through a diode whose mirror is compared with
+0.5 uA, and while the clamp conducts Cz stays on the park replica, with Rz
+still joined to it through the RUN switch, so the loop keeps its lag network
+in the charge. When the output reaches its level the clamp lets go and Cz
+joins OUT1 within a few millivolts of where the loop needs it.
+
+Tail fit that divided by zero
+-----------------------------
+
+With the short lag network the start-up's three averages at 140 us, 190 us
+and 250 us were equal to the printed digit, and the one-exponential fit
+divided by zero, which voided the run. The fit in the start-up and load-step
+benches now fits only a tail that falls monotonically by more than a tenth
+each step. A tail below 10 uV a step, or one that does not fall
+monotonically, is below what the fit resolves, and the larger step between
+the averages stands for it. A tail that grows or holds its step prints no
+figure, so its row fails. tests/test_bench_measures.py runs each deck's own
+control block on signals with known answers.
