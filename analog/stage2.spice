@@ -66,11 +66,15 @@ xmpa4 PN LIM GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 
 * release sink
 * after a load release the pass device is off and only the load would
-* discharge the output, so once out1 asks for less than half the floor a
-* sink at vout takes the excess and out1 stays near its light-load level
+* discharge the output, so once out1 asks for less than half the floor the
+* shortfall of a half-width copy of the common source against 1.5 uA is
+* mirrored 400 times into a sink at vout
+* a comparator here left the operating point without a solution at slow
+* and no load, so the sink is a mirror of bounded gain
 xmss SNS OUT1 GND GND sg13_hv_nmos w=4u l=1u ng=1               ; half the common source
-xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=3u l=2u ng=1              ; 1.5 uA, trips at 3 uA in the common source
-xmsk VOUT SNS SKS GND sg13_hv_nmos w=2u l=1u ng=1               ; a few hundred uA with its gate at vin
-xmse SKS RUN GND GND sg13_hv_nmos w=4u l=0.45u ng=1             ; off in calibration
+xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=3u l=2u ng=1              ; 1.5 uA, so the sink starts at 3 uA in the common source
+xmsd SNS SNS GND GND sg13_hv_nmos w=0.5u l=1u ng=1              ; takes the shortfall
+xmsk VOUT SNS SKS GND sg13_hv_nmos w=200u l=1u ng=20            ; 400 times the shortfall, up to 0.6 mA
+xmse SKS RUN GND GND sg13_hv_nmos w=20u l=0.45u ng=2            ; off in calibration, wide for the sink's current
 
 .ends stage2

@@ -407,14 +407,24 @@ below its light-load level, so the output then undershoots and waits for Cz.
 A smaller Cz made this worse, because Cz wound further in the same time.
 
 stage2 now has a release sink at VOUT. A half-width copy of the common source
-compares the current that OUT1 asks for with 1.5 uA, and once the common
-source would carry less than 3 uA, half the floor, its drain rises and turns
-on an NMOS from VOUT to ground. The sink then takes the excess charge and OUT1
-stays near its light-load level, so Cz hardly winds. At every steady load the
-common source carries at least the 6 uA floor, so the sink is off, and it is
-disabled with RUN in calibration. The sink adds a second path with the same
-sign as the pass device, inside the loop, so it sets no DC error. At slow the
-release now recovers in about 32 us.
+is compared with 1.5 uA, and once the common source would carry less than
+3 uA, half the floor, the shortfall runs through a diode that a 400 times
+wider NMOS from VOUT to ground mirrors, up to about 0.6 mA. The sink then
+takes the excess charge and OUT1 stays near its light-load level, so Cz
+hardly winds. At every steady load the common source carries at least the
+6 uA floor, so the sink is off, and it is disabled with RUN in calibration.
+It is a second path with the same sign as the pass device, inside the loop,
+so it sets no DC error. At slow the release now recovers in about 30 us.
+
+The first sink was a comparator: the copy's drain, pulled up by the 1.5 uA,
+drove the sink's gate directly. Its load steps recovered as fast, but the
+operating point of the run-mode deck at slow, 2.5 V and 40 uA had no
+solution. Gmin and source stepping failed, and ngspice's transient operating
+point stopped mid-charge, with VOUT at 0.39 V and 28.6 mA from the supply,
+which the model record reported as a failed point. With the sink removed, or
+with the floor source off, the same deck converged. The mirror bounds the
+sink's gain at about 400 times the copy's gm, and every run-mode deck now
+converges without the fallback.
 
 Cz parked away from the run level
 ---------------------------------
