@@ -1,8 +1,6 @@
 load step in run mode, 0.1 mA to 10 mA in 1 us and back
 .param iload=1e-4
 .param supply_start={vdd}
-.param step_at=20u
-.param hold=200u
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/runmode.inc
 .include $ROOT/analog/ldo_core.spice
@@ -10,7 +8,7 @@ xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout
 .nodeset v(vout)=1.2 v(xcore.fbd)=0.6 v(xcore.fba)=0.6 v(xcore.out1)=0.8 v(xcore.gate)={vdd-1}
 
 * the extra 9.9 mA, collapsing with the output like the fixture's load
-vstep step 0 pwl(0 0 {step_at} 0 {step_at+1u} 9.9m {step_at+hold} 9.9m {step_at+hold+1u} 0)
+vstep step 0 pwl(0 0 20u 0 21u 9.9m 220u 9.9m 221u 0)
 bstep vout 0 i = v(step) * tanh(v(vout) / 0.05)
 
 .control

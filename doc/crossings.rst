@@ -42,10 +42,12 @@ made by ``make crossings``.
      - 1.32 V
      - 85 C
 
-The figures below are from the run of ``make crossings`` made after the
-DAC's unit sources were enlarged to 2 um by 8 um. Every row of the specification that
-these benches feed was met at every crossing, and the comparator made no wrong
-decision in its bench.
+The figures below are from the run of ``make crossings`` at commit 65b2aa4,
+with the release sink of stage2 as a current mirror. The phase margin at no
+load is a second run of the stability bench at each crossing with the load at
+zero. Every row of the specification and of the project that these benches
+feed was met at every crossing, and the comparator made no wrong decision in
+its bench.
 
 .. list-table::
    :header-rows: 1
@@ -58,16 +60,16 @@ decision in its bench.
      - ff_wcs
    * - ota open-loop gain (ota_gain.gain_dB)
      - at least 70 dB (ota)
-     - 83.1
-     - 74.7
-     - 82.3
-     - 78.2
+     - 83.4
+     - 76.6
+     - 82.6
+     - 79.1
    * - offset before trim at mid code (offset.offset_mV)
      - at most 20 mV
      - 0.72
-     - 0.67
+     - 0.66
      - 0.51
-     - 0.86
+     - 0.85
    * - smaller one-sided trim range (offset.span_mV)
      - at least 20 mV
      - 24.7
@@ -106,28 +108,47 @@ decision in its bench.
      - 128
    * - load regulation (loadreg.delta_mV)
      - at most 3 mV
-     - 0.29
-     - 0.32
-     - 0.43
-     - 0.21
+     - 0.37
+     - 0.24
+     - 0.56
+     - 0.20
    * - lowest phase margin over 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg)
      - at least 45 deg
-     - 65.2
-     - 74.1
-     - 71.4
-     - 66.2
+     - 65.4
+     - 61.8
+     - 66.8
+     - 62.8
+   * - lowest phase margin at no load, 2.5 V and 3.6 V (stability.pm_deg)
+     - at least 45 deg
+     - 62.0
+     - 59.0
+     - 64.2
+     - 64.7
    * - PSRR at 100 kHz, 10 mA (psrr.psrr_100k_dB)
      - at least 50 dB, stretch
-     - 59.7
-     - 60.8
-     - 58.6
-     - 57.6
+     - 58.7
+     - 59.3
+     - 57.3
+     - 57.0
    * - PSRR at 1 MHz, 10 mA (psrr.psrr_1meg_dB)
      - at least 40 dB
-     - 45.2
-     - 54.1
-     - 50.9
-     - 50.4
+     - 46.0
+     - 54.6
+     - 51.7
+     - 51.0
+   * - load-step recovery, worst edge (load_step.recovery_us)
+     - at most 50 us
+     - 31.4
+     - 32.7
+     - 32.6
+     - 26.2
+   * - load-step peak, either edge (load_step.peak_mV)
+     - at most 15 mV
+     - 8.2
+     - 8.8
+     - 7.9
+     - 8.9
+
 
 Note that the trim range at ss_bcs is 20.4 mV, close to its limit of 20 mV,
 with an LSB of 0.66 mV against 0.80 mV at the other crossings. This crossing
