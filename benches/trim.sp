@@ -8,6 +8,8 @@ trim search with mismatch in transient, then the found code held in run mode at 
 .include $ROOT/benches/trim_sar_logic.spice
 
 .include $ROOT/benches/held_code.inc
+iback 0 vout dc 0
+ilight 0 vout pwl(0 0 1 0)
 
 * clock from the source, enable through a kit cell, the clock stopped after the search
 vclock clock_source 0 pulse(0 {vddl} 0.25u 5n 5n 495n 1u 14)
@@ -56,16 +58,18 @@ if finished
   alterparam iload = 1e-2
   reset
   op
-  alterparam iload = 1e-3
-  reset
+  * the lighter loads are set by a current back into the output, and 0.1 mA
+  * is reached by a transient from the 1 mA point: its own operating point
+  * found no solution at slow for 4 of 60 samples (design notes)
+  alter iback dc = 9e-3
   op
-  alterparam iload = 1e-4
-  reset
-  op
+  alter @ilight[pwl] = [ 0 0 10u 0 11u 0.9m ]
+  tran 0.1u 200u 0 0.5u
+  meas tran light_vout avg v(vout) from=190u to=200u
 
   let e1 = abs(op1.v(vout) - 1.2)
   let e2 = abs(op2.v(vout) - 1.2)
-  let e3 = abs(op3.v(vout) - 1.2)
+  let e3 = abs(light_vout - 1.2)
   let worst = e1 * (e1 ge e2) * (e1 ge e3) + e2 * (e2 gt e1) * (e2 ge e3) + e3 * (e3 gt e1) * (e3 gt e2)
   let error_mV = worst * 1000
   echo "error_mV = $&error_mV"
