@@ -43,36 +43,39 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit e5cdcbf on 2026-12-25 (SIGNOFF PASS, 956 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit eac215c on 2026-12-26 (SIGNOFF PASS, 1067 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| regulates (startup.error_mV) | at most 5 mV | 0.79 | 3.06 | 0.13 |
-| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 1.69 to 3.06 | |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.25 to 0.99 | 0.48 to 1.54 | 0.21 to 1.57 |
-| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.03 to 0.39 | 0.02 to 0.41 | 0.00 to 0.43 |
-| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.00 to 3.65 | 0.02 to 3.53 | 0.05 to 3.89 |
+| regulates (startup.error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
+| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 0.59 to 1.19 | |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.26 to 1.82 | 0.60 to 3.32 | 0.18 to 1.76 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.02 to 0.47 | 0.02 to 0.41 | 0.01 to 0.44 |
+| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.01 to 3.65 | 0.01 to 3.52 | 0.05 to 3.88 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
-| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 66.6 to 83.9 | 65.2 to 84.3 | 74.1 to 83.2 |
-| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 78.7 to 79.0 | 81.6 to 81.9 | 75.5 to 76.2 |
-| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 49.8 | 46.6 | 53.3 |
-| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 60.9 | 56.7 | 60.1 |
-| load_regulation (loadreg.delta_mV) | at most 3 mV | 0.20 | 0.65 | 0.33 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 63.2 to 70.3 | 65.4 to 76.5 | 61.8 to 69.8 |
+| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 64.5 to 65.4 | 62.0 to 66.2 | 59.0 to 60.1 |
+| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 50.5 | 47.6 | 53.7 |
+| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 59.8 | 55.5 | 59.0 |
+| load_regulation (loadreg.delta_mV) | at most 3 mV | 0.22 | 0.86 | 0.17 |
 | search_cycles (startup.search_cycles) | at most 10 | 8 | 8 | 8 |
-| settling (startup.settle_us) | at most 200 us | 49.7 | 80.3 | 36.5 |
+| settling (startup.settle_us) | at most 200 us | 49.1 | 79.0 | 35.9 |
 | bias_start (startup.bias_start_us) | at most 3 us | 0.97 | 1.09 | 0.87 |
-| lag_tail at 250 us (startup.tail_mV) | at most 2.5 mV | 0.40 (time constant 115 us) | 2.08 (183 us) | 0.08 (68 us) |
-| settled_error (startup.settled_error_mV) | at most 5 mV | 0.39 | 0.98 | 0.21 |
-| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.39 | 0.97 | 0.21 |
-| quiescent at no load (quiescent.iq_uA) | at most 120 uA | 93.8 | | |
-| quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0.73 | | |
-| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 2 | | |
-| model_agreement, PSRR at 100 kHz and 10 mA, model against transistors (model.psrr_100k_error_dB) | at most 3 dB | 0.080 | 0.096 | 0.032 |
-| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.6 | 78.4 | 75.7 |
+| lag_tail at 250 us (startup.tail_mV) | at most 0.5 mV | 0.001 | 0.011 | 0.000 |
+| settled_error (startup.settled_error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
+| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
+| load_step_recovery, worst edge (load_step.recovery_us) | at most 50 us | 21.5 | 33.0 | 29.7 |
+| load_step_peak, either edge (load_step.peak_mV) | at most 15 mV | 8.47 | 8.80 | 8.33 |
+| line_step, 2.5 V to 3.6 V at 10 mA (line_step.excursion_mV) | at most 2 mV | 0.65 | 0.99 | 0.53 |
+| quiescent at no load (quiescent.iq_uA) | at most 120 uA | 104.7 | | |
+| quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0 | | |
+| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 0 | | |
+| model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.046 | 0.074 | 0.023 |
+| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 67.5 | 78.7 | 69.8 |
 | logic_bench, 240 searches around the model (logic.failures) | 0 | 0 | | |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | |
 | flow_violations (flow.violations) | 0 | 0 | | |
-| flow_setup_slack, worst of slow and fast (flow.setup_slack_ns) | at least 0 ns | 19.04 | | |
+| flow_setup_slack, worst of slow and fast (flow.setup_slack_ns) | at least 0 ns | 19.0 | | |
 | flow_hold_slack, worst of slow and fast (flow.hold_slack_ns) | at least 0 ns | 0.117 | | |
 
 The model, logic and flow rows run once or at each corner as their configuration says: the logic bench and the reset test do not depend on the analog corner, and the flow script times the routed logic at the standard cells' own slow and fast corners (its rows stand in the tt column). The three planted faults of signoff/ldo.toml were each caught in that run: the clamp replica's width by load_regulation, the stage2 diode load drawn at a tenth of its width by the model's phase margin, and READY a cycle early by the logic bench.
@@ -120,7 +123,9 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row and budget that is not met, each with its reason and the attempts made; every part of the specification is built. It holds one item: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run), after three recorded attempts. The records outside CI finished every run: 48 of 48 start-ups in doc/records/startup_batch.csv, 180 of 180 trim runs in doc/records/trim_samples.csv (residual at most 0.49 mV, error at most 2.78 mV), and 8000 of 8000 searches around the model in doc/records/trim_sweep.csv, each on the nearest code.
+signoff/pending lists every row and budget that is not met, and every part that is not built yet, each with its reason and the attempts made. Every part of the specification is built. Of its rows, one budget is unmet: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run), after three recorded attempts. The others are parts of the plan that are not built yet (the drawn output stage, comparator, switches and core, output noise, the current-limit bench, a divider sized for 2 mV, and the modes) and the trim record below.
+
+The records outside CI: `make batch` finished 48 of 48 start-ups at commit 0af391e, before the release sink became a current mirror (doc/records/startup_batch.csv: 8-cycle searches, settling within 79.0 us at slow and 36.0 us at fast, lag tail at most 0.011 mV). `make model_records` measured 36 of 36 points at commit 65b2aa4. `make crossings` met every row at the four crossings at commit 65b2aa4 (doc/crossings.rst). `make samples` at commit 65b2aa4 finished 176 of 180 trim runs (doc/records/trim_samples.csv: residual at most 0.49 mV, error at most 3.32 mV); slow samples 6, 12, 46 and 51 lost their 0.1 mA operating point, which the trim bench now reaches by a transient, and the record was not made again. `make trim_sweep` (8000 of 8000 searches on the nearest code in doc/records/trim_sweep.csv) was made before this stage2, with the model parameters of the earlier design.
 
 ## Design notes
 
