@@ -10,7 +10,8 @@ xsar vddl 0 clk en dout cal half trim0 trim1 trim2 trim3 trim4 trim5 ready trim_
 * code selection
 * the selected levels feed kit buffers, so the dac switches and the shifters
 * see a kit cell's output as they do from the logic; the clock needs no
-* selection, since its source is low in the operating points
+* selection, since its source is low in the operating points and the held
+* cal, low, gates it inside the core in any transient after the search
 bcal cal_held 0 v = (1 - {hold}) * v(cal)
 bhalf half_held 0 v = (1 - {hold}) * v(half)
 btrim0 trim0_held 0 v = (1 - {hold}) * v(trim0) + {hold * code0 * vddl}

@@ -47,7 +47,7 @@ if finished
   let code = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4 + 32 * bit5
   echo "trim_code = $&code"
 
-  * the code held in run mode, read at each load from an operating point
+  * the code held in run mode, read at 10 and 1 mA from operating points
   alterparam hold = 1
   alterparam code0 = $&bit0
   alterparam code1 = $&bit1
