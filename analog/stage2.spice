@@ -12,9 +12,6 @@ xmcs X OUT1 GND GND sg13_hv_nmos w=8u l=1u ng=1
 * enable, wide so it drops under 20 mV at the current limit
 xmen GATE RUN X GND sg13_hv_nmos w=20u l=0.45u ng=2
 
-* diode load, 1/100 of the pass device
-xmld GATE GATE VIN VIN sg13_hv_pmos w=15u l=0.4u ng=2
-
 * floor current into the common source beside the diode load, so the common
 * source keeps its gm at no load while the pass device idles at the divider's
 * 40 uA; through the diode load it would idle at 100 times the floor
@@ -45,11 +42,13 @@ xcz1 CZ GND cap_cmim w=62u l=62u                               ; 5.9 pF, rz cz 1
 * limit density (40 uA/um, about 320 uA in the common source)
 xml1 VLIM IBOUT VIN VIN sg13_hv_pmos w=26u l=2u ng=1
 xml2 VLIM VLIM GND GND sg13_hv_nmos w=0.3u l=1u ng=1
-xmlf VLG VLG VLIM VLIM sg13_hv_pmos w=1u l=0.5u ng=1
+xmlf VLG VLG VLIM VLIM sg13_hv_pmos w=4u l=0.5u ng=1            ; four times the clamp device
 xmls VLG NB GND GND sg13_hv_nmos w=2u l=4u ng=1
-* clamp device twice the follower, so it sinks 2 uA at the replica level
+* clamp device a quarter of the follower, so it sinks 0.25 uA at the replica
+* level; at twice the follower its subthreshold tail at slow drew a few nA from
+* out1 at 10 mA, 0.2 V below the clamp level, and moved the output 0.8 mV
 * both wells sit on their sources, so body effect cannot shift the clamp level
-xmcl CLD VLG OUT1 OUT1 sg13_hv_pmos w=2u l=0.5u ng=1
+xmcl CLD VLG OUT1 OUT1 sg13_hv_pmos w=1u l=0.5u ng=1
 xmcs2 CLD RUN CLS GND sg13_hv_nmos w=4u l=0.45u ng=1
 
 * clamp current sense, lim falls while the output charges at the limit
