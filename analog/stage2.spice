@@ -4,8 +4,6 @@
 
 * bias mirror from the ota, 2 uA
 xmb0 IBOUT IBOUT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
-xmb1 NB NB GND GND sg13_hv_nmos w=4u l=4u ng=1
-xmb2 NB IBOUT VIN VIN sg13_hv_pmos w=4u l=2u ng=1
 
 * common source, 100 uA at 10 mA load, gate stays above 0.45 V at no load
 xmcs X OUT1 GND GND sg13_hv_nmos w=8u l=1u ng=1
@@ -38,17 +36,14 @@ xmz1 RZD RUN CZ GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmz2 CZ PARK VPARK GND sg13_hv_nmos w=2u l=0.45u ng=1
 xcz1 CZ GND cap_cmim w=62u l=62u                               ; 5.9 pF, rz cz 16 us at slow for a 50 us load-step recovery
 
-* current limit: out1 is clamped at the gate voltage of a replica run at the
-* limit density (40 uA/um, about 320 uA in the common source)
-xml1 VLIM IBOUT VIN VIN sg13_hv_pmos w=26u l=2u ng=1
-xml2 VLIM VLIM GND GND sg13_hv_nmos w=0.3u l=1u ng=1
-xmlf VLG VLG VLIM VLIM sg13_hv_pmos w=4u l=0.5u ng=1            ; four times the clamp device
-xmls VLG NB GND GND sg13_hv_nmos w=2u l=4u ng=1
-* clamp device a quarter of the follower, so it sinks 0.25 uA at the replica
-* level; at twice the follower its subthreshold tail at slow drew a few nA from
-* out1 at 10 mA, 0.2 V below the clamp level, and moved the output 0.8 mV
-* both wells sit on their sources, so body effect cannot shift the clamp level
-xmcl CLD VLG OUT1 OUT1 sg13_hv_pmos w=1u l=0.5u ng=1
+* current limit: a quarter-width copy of the common source runs against a
+* reference current, and past it ls falls and the clamp pulls out1 down
+* below the limit ls sits at vin and the clamp is off outright: a clamp held
+* at a replica's level drew nA at slow and 10 mA through its subthreshold
+* tail and moved the output 0.8 mV
+xmlsn LS OUT1 GND GND sg13_hv_nmos w=2u l=1u ng=1
+xmlr LS IBOUT VIN VIN sg13_hv_pmos w=110u l=2u ng=11            ; 55 uA, 220 uA in the common source, 22 mA at slow
+xmcl CLD LS OUT1 OUT1 sg13_hv_pmos w=2u l=0.5u ng=1
 xmcs2 CLD RUN CLS GND sg13_hv_nmos w=4u l=0.45u ng=1
 
 * clamp current sense, lim falls while the output charges at the limit

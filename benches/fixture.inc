@@ -7,11 +7,11 @@ vlogic logic 0 {vddl}
 rlogic logic vddl 1
 clogic vddl 0 1n
 
-* bias current and reference
+* bias current and reference, both noiseless, so the output noise is the regulator's own
 ibias 0 ibias 2u
-ribias ibias 0 100meg
+ribias ibias 0 100meg noisy=0
 vreference reference 0 0.6
-rreference reference ref 1k
+rreference reference ref 1k noisy=0
 
 * ceramic output capacitor and a load that collapses smoothly below 0.2 V
 cout vout esr 1u
