@@ -269,6 +269,23 @@ def plot_transients(spec, out, pyplot):
     figure.savefig(out / "transients.png", dpi=90)
 
 
+def plot_noise(spec, out, pyplot):
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.2))
+    for corner in CORNERS:
+        folder = run_folder(spec, "noise", corner)
+        full = read_columns(folder / "noise_full.txt")
+        light = read_columns(folder / "noise_light.txt")
+        axes.loglog(full["frequency"], full["full_spectrum"], color=COLOURS[corner], label=f"{corner}, 10 mA")
+        axes.loglog(light["frequency"], light["light_spectrum"], color=COLOURS[corner], linestyle="--",
+                    label=f"{corner}, 0.1 mA")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("output noise density, reference noiseless", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png", dpi=90)
+
+
 def plot_offsets(values, out, pyplot):
     figure, axes = pyplot.subplots(figsize=(5.5, 3.2))
     for place, corner in enumerate(CORNERS):
@@ -308,6 +325,7 @@ def main(argv=None):
     plot_psrr(spec, out, pyplot)
     plot_startup(spec, out, pyplot)
     plot_transients(spec, out, pyplot)
+    plot_noise(spec, out, pyplot)
     plot_offsets(values, out, pyplot)
 
 

@@ -276,3 +276,28 @@ def test_startup_stopped_early_prints_nothing(tmp_path):
     control = stop_early(control_block("startup.sp"), "200u")
     figures = run(tmp_path, startup_netlist("1.2 + 6m * exp(-(time - 100u) / 50u)"), control)
     assert not figures, figures
+
+
+# short circuit
+
+def short_netlist(level, current, recovered):
+    # output at level before the short, 30 mV while shorted, back to recovered with a 20 us tail
+    vout = (f"(time < 20u ? {number(level)} : time < 121u ? 0.03"
+            f" : {number(recovered)} - {number(recovered - 0.03)} * exp(-(time - 121u) / 20u))")
+    supplied = f"(time < 20u ? 10m : time < 121u ? {number(current)} : 10m)"
+    return f"bout vout 0 v = {vout}\nvsense pin vout 0\nbsupply 0 pin i = {supplied}\n"
+
+
+def test_short_circuit_known_answer(tmp_path):
+    figures = run(tmp_path, short_netlist(1.2003, 0.025, 1.2003), control_block("short_circuit.sp"))
+    assert figures["short_circuit_mA"] == pytest.approx(25, rel=1e-3)
+    assert figures["shorted_mV"] == pytest.approx(30, rel=1e-3)
+    # 200 us after the release the rising tail is still exp(-10) of 1.17 V below, 53 uV
+    assert figures["recovered_error_mV"] == pytest.approx(0.3 - 1170 * math.exp(-199e-6 / 20e-6), abs=0.01)
+    assert figures["shift_mV"] == pytest.approx(1170 * math.exp(-199e-6 / 20e-6), abs=0.01)
+
+
+def test_short_circuit_stopped_early_prints_nothing(tmp_path):
+    control = stop_early(control_block("short_circuit.sp"), "300u")
+    figures = run(tmp_path, short_netlist(1.2003, 0.025, 1.2003), control)
+    assert not figures, figures

@@ -163,3 +163,26 @@ def test_transients_refuse_a_short_row(tmp_path, pyplot):
     with pytest.raises(ValueError):
         datasheet.plot_transients(tmp_path / "spec", tmp_path, pyplot)
     assert not (tmp_path / "transients.png").exists()
+
+
+def noise_runs(spec, corners=datasheet.CORNERS):
+    for corner in corners:
+        folder = spec / "noise" / corner
+        folder.mkdir(parents=True)
+        for name, level in (("full", 300.0), ("light", 250.0)):
+            rows = [f"{10 ** (1 + step / 20):.6e} {level / (1 + step / 20):.6e}" for step in range(81)]
+            (folder / f"noise_{name}.txt").write_text(f" frequency {name}_spectrum\n" + "\n".join(rows) + "\n")
+
+
+def test_noise_plot(tmp_path, pyplot):
+    noise_runs(tmp_path / "spec")
+    datasheet.plot_noise(tmp_path / "spec", tmp_path, pyplot)
+    assert (tmp_path / "noise.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_noise_needs_both_loads(tmp_path, pyplot):
+    noise_runs(tmp_path / "spec")
+    (tmp_path / "spec" / "noise" / "slow" / "noise_light.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        datasheet.plot_noise(tmp_path / "spec", tmp_path, pyplot)
+    assert not (tmp_path / "noise.png").exists()
