@@ -170,7 +170,7 @@ def bands():
         Band(common, gap=1.0),
 
         # the clamp on its own well at out1
-        Band([pmos(2.0, 0.5, chain(["OUT1", "LS", "CLD"], dummy("CLD")))], well="OUT1", spacer=WELL_GAP),
+        Band([pmos(2.0, 0.5, ["OUT1", "LS", "CLD"])], well="OUT1", spacer=WELL_GAP),
         Band(bank, well="VIN", spacer=WELL_GAP, gap=1.0),
         Band([nmos(0.5, 1.0, ["GND", "SNS", "SNS"]), mirror, enable, switch], spacer=WELL_GAP),
     ]
