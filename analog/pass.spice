@@ -9,7 +9,7 @@ xmp VOUT GATE VIN VIN sg13_hv_pmos w=1500u l=0.4u ng=200
 * the pass fingers so that the mirror sees the pass device's gradient
 xmld GATE GATE VIN VIN sg13_hv_pmos w=15u l=0.4u ng=2
 
-* 2:1 divider, 40 uA minimum load
+* 2:1 divider, 40 uA minimum load at tt
 * each half is four units in two strings of two, 17600 um2, so its mismatch
 * stays near 0.32 mV at the output; at 5300 um2 a half left 0.58 mV and was
 * most of the 60-sample error after trim

@@ -13,28 +13,29 @@ xmen GATE RUN X GND sg13_hv_nmos w=20u l=0.45u ng=2
 * floor current into the common source beside the diode load, so the common
 * source keeps its gm at no load while the pass device idles at the divider's
 * 40 uA; through the diode load it would idle at 100 times the floor
-xmfl GATE IBOUT VIN VIN sg13_hv_pmos w=12u l=2u ng=1            ; 6 uA, no-load crossover twice the lag zero at fast
+xmfl GATE IBOUT VIN VIN sg13_hv_pmos w=18u l=2u ng=1            ; 9 uA, no-load crossover twice the lag zero at fast
 
 * vrep, a half-width replica of the common source at the 1 mA load current,
 * floor included
-xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=16u l=2u ng=1
+xmr1 VREP IBOUT VIN VIN sg13_hv_pmos w=19u l=2u ng=1              ; 9.5 uA, half of 10 uA and the floor
 xmr2 VREP VREP GND GND sg13_hv_nmos w=4u l=1u ng=1
 
 * park level for cz at the full-load gate voltage, where start-up is specified,
 * on its own replica so a discharged cz never drags vrep
 * a copy at the common source's length read 75 mV low at slow, so the replica
 * is longer at the same w/l ratio
-xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10.6u l=2u ng=1         ; 5.3 uA, 106 uA scaled by w/l
+xmk1 VPARK IBOUT VIN VIN sg13_hv_pmos w=10.9u l=2u ng=1         ; 5.45 uA, 109 uA scaled by w/l
 xmk2 VPARK VPARK GND GND sg13_hv_nmos w=1u l=2.5u ng=1          ; within 12 mV of the run level at every corner
 
 * lag network, rz with gm1 of the ota gives the mid-band gain
+* three units: with four, once the clamp no longer loaded out1, the 10 mA
+* crossover at slow came within reach of the out1 pole (46 degrees)
 xrz1 OUT1 RZA GND rhigh w=1u l=289u
 xrz2 RZA RZB GND rhigh w=1u l=289u
 xrz3 RZB RZC GND rhigh w=1u l=289u
-xrz4 RZC RZD GND rhigh w=1u l=289u
-xmz1 RZD RUN CZ GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmz1 RZC RUN CZ GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmz2 CZ PARK VPARK GND sg13_hv_nmos w=2u l=0.45u ng=1
-xcz1 CZ GND cap_cmim w=62u l=62u                               ; 5.9 pF, rz cz 16 us at slow for a 50 us load-step recovery
+xcz1 CZ GND cap_cmim w=71.6u l=71.6u                           ; 7.9 pF, rz cz 16 us at slow for a 50 us load-step recovery
 
 * current limit: a quarter-width copy of the common source runs against a
 * reference current, and past it ls falls and the clamp pulls out1 down
@@ -61,12 +62,12 @@ xmpa4 PN LIM GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 * release sink
 * after a load release the pass device is off and only the load would
 * discharge the output, so once out1 asks for less than half the floor the
-* shortfall of a half-width copy of the common source against 1.5 uA is
+* shortfall of a half-width copy of the common source against 2.25 uA is
 * mirrored 400 times into a sink at vout
 * a comparator here left the operating point without a solution at slow
 * and no load, so the sink is a mirror of bounded gain
 xmss SNS OUT1 GND GND sg13_hv_nmos w=4u l=1u ng=1               ; half the common source
-xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=3u l=2u ng=1              ; 1.5 uA, so the sink starts at 3 uA in the common source
+xmsr SNS IBOUT VIN VIN sg13_hv_pmos w=4.5u l=2u ng=1            ; 2.25 uA, so the sink starts at 4.5 uA in the common source
 xmsd SNS SNS GND GND sg13_hv_nmos w=0.5u l=1u ng=1              ; takes the shortfall
 xmsk VOUT SNS SKS GND sg13_hv_nmos w=200u l=1u ng=20            ; 400 times the shortfall, up to 0.6 mA
 xmse SKS RUN GND GND sg13_hv_nmos w=20u l=0.45u ng=2            ; off in calibration, wide for the sink's current

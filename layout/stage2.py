@@ -17,7 +17,7 @@ PORTS = ["VIN", "GND", "OUT1", "GATE", "IBOUT", "RUN", "VREP", "VOUT"]
 
 # out1 and the joins between rz units stay at the left-hand end of the rows,
 # away from the columns, because out1 sets the loop's non-dominant pole
-LEFT = {"OUT1": 1.6, "RZB": 1.6, "RZD": 1.6}
+LEFT = {"OUT1": 1.6, "RZB": 1.6}
 
 # every other net between rows gets a column just right of the device rows,
 # so its tracks do not run out along the rz rows
@@ -150,9 +150,9 @@ def bands():
 
     # vin mirror outputs on ibout beside their reference, the limit's 55 uA first
     bank = [pmos(10.0, 2.0, chain(dummy("VIN"), *[pair("VIN", "IBOUT", "LS")] * 5, ["VIN", "IBOUT", "LS"])),
-            pmos(8.0, 2.0, pair("VIN", "IBOUT", "VREP")), pmos(6.0, 2.0, pair("VIN", "IBOUT", "GATE")),
-            pmos(4.0, 2.0, ["IBOUT", "IBOUT", "VIN"]), pmos(5.3, 2.0, pair("VIN", "IBOUT", "VPARK")),
-            pmos(3.0, 2.0, ["VIN", "IBOUT", "SNS"]), pmos(1.0, 2.0, chain(["LIM", "IBOUT", "VIN"], dummy("VIN"))),
+            pmos(9.5, 2.0, pair("VIN", "IBOUT", "VREP")), pmos(9.0, 2.0, pair("VIN", "IBOUT", "GATE")),
+            pmos(4.0, 2.0, ["IBOUT", "IBOUT", "VIN"]), pmos(5.45, 2.0, pair("VIN", "IBOUT", "VPARK")),
+            pmos(4.5, 2.0, ["VIN", "IBOUT", "SNS"]), pmos(1.0, 2.0, chain(["LIM", "IBOUT", "VIN"], dummy("VIN"))),
             pmos(1.0, 0.4, ["PARK", "RUN", "VIN", "LIM", "PARK"])]
 
     mirror = nmos(10.0, 1.0, chain(*[pair("SKS", "SNS", "VOUT")] * 10))
@@ -160,10 +160,9 @@ def bands():
     switch = nmos(10.0, 0.45, ["GATE", "RUN", "X", "RUN", "GATE"])
 
     rows = [
-        Band([nmos(2.0, 0.45, ["RZD", "RUN", "CZ", "PARK", "VPARK"]), nmos(4.0, 0.45, ["CLD", "RUN", "CLS"]),
+        Band([nmos(2.0, 0.45, ["RZC", "RUN", "CZ", "PARK", "VPARK"]), nmos(4.0, 0.45, ["CLD", "RUN", "CLS"]),
               nmos(1.0, 2.0, ["LIM", "CLS", "GND", "CLS", "CLS"]),
               nmos(1.0, 0.45, ["PARK", "RUN", "PN"]), nmos(1.0, 0.45, ["PN", "LIM", "GND"])]),
-        Band([Resistor("RZD", "RZC", 1.0, 289.0)]),
         Band([Resistor("RZB", "RZC", 1.0, 289.0)]),
         Band([Resistor("RZB", "RZA", 1.0, 289.0)]),
         Band([Resistor("OUT1", "RZA", 1.0, 289.0)]),
@@ -188,7 +187,7 @@ def main():
                   if not any(isinstance(group, Resistor) for group in band.groups))
     place = {net: snap(devices + 1.5 + n * COLUMN_PITCH) for n, net in enumerate(COLUMNS)}
     cz_column = snap(devices + 1.5 + len(COLUMNS) * COLUMN_PITCH + 1.0)
-    capacitor = (kit.cell("cmim", w="62u", l="62u"), snap(cz_column + 6.0), cz_column, place["GND"])
+    capacitor = (kit.cell("cmim", w="71.6u", l="71.6u"), snap(cz_column + 6.0), cz_column, place["GND"])
 
     drawing = Stage2(kit, sink, heavy, capacitor)
     drawing.local = LEFT | place | {"CZ": cz_column}
