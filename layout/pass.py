@@ -2,17 +2,9 @@
 import sys
 from pathlib import Path
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL2_TEXT, METAL3, NWELL, THICK_OXIDE, VIA1, VIA2,
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL4, METAL5, NWELL,
+                 THICK_OXIDE, TOP_METAL1, TOP_METAL1_TEXT, TOP_VIA1, VIA1, VIA2, VIA3, VIA4,
                  Drawing, Kit, chain, dummy, pair, snap)
-
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
-METAL1_TEXT = (8, 25)
-TOP_METAL1_TEXT = (126, 25)
 
 PORTS = ["VIN", "GATE", "VOUT", "FBD", "GND"]
 

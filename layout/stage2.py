@@ -2,16 +2,9 @@
 import sys
 from pathlib import Path
 
-from kit import (COLUMN_PITCH, CUT, METAL1, METAL2, METAL3, METAL3_TEXT, TRACK, VIA1, VIA2, WELL_GAP,
+from kit import (COLUMN_PITCH, CUT, METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, MIM, TOP_METAL1, TOP_VIA1,
+                 TRACK, VIA1, VIA2, VIA3, VIA4, WELL_GAP,
                  Band, Drawing, Group, Kit, Resistor, chain, draw, dummy, pair, snap)
-
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
-MIM = (36, 0)
 
 PORTS = ["VIN", "GND", "OUT1", "GATE", "IBOUT", "RUN", "VREP", "VOUT"]
 

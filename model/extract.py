@@ -151,8 +151,8 @@ def model_parameters(op, ac, vin, transistor):
     whole regulator at the same condition.
     """
     missing = [name for name in ("vfba", "vo1", "vo2", "vin", "vgb", "vob", "voc", "irep") if name not in ac]
-    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "off_i_vstage", "gate_vin_i_vstage",
-                                  "floor_i_vstage", "sense_i_vstage", "i_vob", "i_voc", "v_fbdc", "v_gate",
+    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "gate_vin_i_vstage",
+                                  "floor_i_vstage", "i_vob", "i_voc", "i_vpb", "v_fbdc", "v_gate",
                                   "v_vrep", "code33_i_vo1", "high_fba_i_vo1", "low_fba_i_vo1") if name not in op]
     missing += [name for name in ("out1", "gate", "vout", "fba", "ref") if name not in transistor]
     if missing:
@@ -212,9 +212,11 @@ def model_parameters(op, ac, vin, transistor):
     parameters.update(g_fb_vin=g_fb_vin, c_fb_vin=c_fb_vin, k_fb_vin=k_fb_vin, tau_fb_vin=tau_fb_vin)
 
     # gate node: diode load, common source, capacitances
+    # the diode load sits in the pass block, so its conductance is read on the
+    # copy whose gate is held at the same voltage
     gate_per_out1 = at_frequency(ac["vo2"], "v(gate)", low)
     gate_per_vin = at_frequency(ac["vin"], "v(gate)", low)
-    load_g = (at_frequency(ac["vo2"], "i(vstage)", low) / gate_per_out1).real
+    load_g = -at_frequency(ac["vgb"], "i(vgb)", low).real
     conductance = load_g / gate_per_vin.real
     cs_gds = conductance - load_g
     cs_gm = -conductance * gate_per_out1.real
@@ -244,16 +246,15 @@ def model_parameters(op, ac, vin, transistor):
         raise MeasurementError(f"divider reads {r_top:g} and {r_bot:g} ohm")
 
     # large-signal anchors
-    # stage2 draws the common source's current, less the floor's share that its own
-    # source supplies beside the diode load, plus the release sink's reference; the
-    # runs with the gate held give the floor and the reference apart
+    # the held copy's supply carries its pass device and its diode load, and the
+    # common source carries the diode load's current and the floor, which the
+    # runs with the gate held give apart on stage2's supply
     i_floor = op["gate_vin_i_vstage"] - op["floor_i_vstage"]
-    i_sense = op["gate_vin_i_vstage"] - op["sense_i_vstage"]
-    if i_floor < 0 or i_sense < 0:
-        raise MeasurementError(f"floor current {i_floor:g} or sense reference {i_sense:g} is negative")
-    cs_id = op["off_i_vstage"] - op["i_vstage"] - i_sense
-    load_id = cs_id - i_floor
+    if i_floor < 0:
+        raise MeasurementError(f"floor current {i_floor:g} is negative")
     pass_id = op["i_vob"] + divider_current
+    load_id = -op["i_vpb"] - pass_id
+    cs_id = load_id + i_floor
     if load_id <= 0 or pass_id <= 0:
         raise MeasurementError(f"diode load current {load_id:g} or pass current {pass_id:g} is not positive")
     parameters.update(

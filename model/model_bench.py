@@ -217,7 +217,7 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         lines += [f"print all > {folder}/block_nodes.txt", ".endc", ".end"]
         return "\n".join(lines).replace("{vddl}", repr(vddl)) + "\n"
     lines += [
-        f"wrdata {folder}/block_op.txt i(vo1) i(vo2) i(vmain) i(vstage) i(vob) i(voc) v(fbdc) v(gate) v(vrep)",
+        f"wrdata {folder}/block_op.txt i(vo1) i(vo2) i(vmain) i(vstage) i(vob) i(voc) i(vpb) v(fbdc) v(gate) v(vrep)",
         "alter vcode0 dc = {vddl}",
         "op",
         f"wrdata {folder}/block_code33.txt i(vo1)",
@@ -230,8 +230,6 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         f"wrdata {folder}/block_low_fba.txt i(vo1)",
         f"alter vfba dc = {fba!r}",
         "alter vo2 dc = 0",
-        "op",
-        f"wrdata {folder}/block_off.txt i(vstage)",
         "alter vholdon dc = 1",
         "op",
         f"wrdata {folder}/block_gate_vin.txt i(vstage)",
@@ -239,9 +237,6 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         "op",
         f"wrdata {folder}/block_floor.txt i(vstage)",
         f"alter vgatehold dc = {vin!r}",
-        f"alter vo2 dc = {out1!r}",
-        "op",
-        f"wrdata {folder}/block_sense.txt i(vstage)",
         "alter vholdon dc = 0",
         f"alter vo2 dc = {out1!r}",
     ]
@@ -260,15 +255,13 @@ def run_blocks(header, netlist, folder, vddl, transistor):
     first = scalar_row(read(folder, "block_op.txt"))
     op = {
         "i_vo1": first["i(vo1)"], "i_vo2": first["i(vo2)"], "i_vmain": first["i(vmain)"], "i_vstage": first["i(vstage)"],
-        "i_vob": first["i(vob)"], "i_voc": first["i(voc)"], "v_fbdc": first["v(fbdc)"],
+        "i_vob": first["i(vob)"], "i_voc": first["i(voc)"], "i_vpb": first["i(vpb)"], "v_fbdc": first["v(fbdc)"],
         "v_gate": first["v(gate)"], "v_vrep": first["v(vrep)"],
         "code33_i_vo1": scalar_row(read(folder, "block_code33.txt"))["i(vo1)"],
         "high_fba_i_vo1": scalar_row(read(folder, "block_high_fba.txt"))["i(vo1)"],
         "low_fba_i_vo1": scalar_row(read(folder, "block_low_fba.txt"))["i(vo1)"],
-        "off_i_vstage": scalar_row(read(folder, "block_off.txt"))["i(vstage)"],
         "gate_vin_i_vstage": scalar_row(read(folder, "block_gate_vin.txt"))["i(vstage)"],
         "floor_i_vstage": scalar_row(read(folder, "block_floor.txt"))["i(vstage)"],
-        "sense_i_vstage": scalar_row(read(folder, "block_sense.txt"))["i(vstage)"],
     }
     tables = {name: read(folder, f"ac_{name}.txt") for name in EXCITATIONS}
     ac = {"vfba": tables["vfba"], "irep": tables["vfba"], "vgb": tables["vfba"], "voc": tables["vfba"],

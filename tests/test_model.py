@@ -188,12 +188,12 @@ def block_tables(true):
     gate_from_out1 = -true["cs_gm"] / gate_node
     tables = {
         "vfba": {**common, "i(vo1)": -true["gm1"] + zero, "i(vob)": -true["pass_gm"] + zero,
-                 "i(vgb)": -s * (true["cgs_pass"] + true["cgd"]), "i(voc)": -g_divider + zero,
+                 "i(vgb)": -(true["load_g"] + s * (true["cgs_pass"] + true["cgd"])), "i(voc)": -g_divider + zero,
                  "v(vrep)": true["r_vrep"] + zero},
         "vo1": {**common, "i(vo1)": -(true["g_out1"] + s * true["c_ota"]),
                 "i(vob)": -(true["pass_gds"] + g_divider) + zero, "i(vgb)": s * true["cgd"]},
         "vo2": {**common, "i(vo2)": -(true["g_rest"] + s * true["c_rest"] + 1 / (true["rz"] + 1 / (s * true["cz"]))),
-                "v(gate)": gate_from_out1, "i(vstage)": true["load_g"] * gate_from_out1},
+                "v(gate)": gate_from_out1},
         "vin": {**common, "i(vo1)": true["g_inj"] + s * true["c_inj"], "v(gate)": (true["load_g"] + s * true["c_gv"]) / gate_node,
                 "i(vfba)": true["g_fb"] + s * true["c_fb"]},
     }
@@ -205,9 +205,10 @@ def block_tables(true):
 def block_op(true):
     vout, divider_current = 1.2, 1.2 / (true["r_top"] + true["r_bot"])
     return {
-        # stage2 draws 10 uA of bias, the 6 uA floor, 100 uA through the diode load and 1.5 uA of sense reference
-        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -117.5e-6, "off_i_vstage": -10e-6,
-        "gate_vin_i_vstage": -10e-6, "floor_i_vstage": -16e-6, "sense_i_vstage": -11.5e-6, "i_vob": 0.01 - divider_current,
+        # stage2 draws 10 uA of bias and the 6 uA floor; the held pass copy draws 10 mA
+        # and 100 uA through the diode load
+        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -16e-6, "gate_vin_i_vstage": -10e-6,
+        "floor_i_vstage": -16e-6, "i_vpb": -0.0101, "i_vob": 0.01 - divider_current,
         "i_voc": -divider_current, "v_fbdc": vout * true["r_bot"] / (true["r_top"] + true["r_bot"]), "v_gate": 2.0,
         "v_vrep": 0.76, "code33_i_vo1": 2e-9 + 0.75e-3 * true["gm1"], "high_fba_i_vo1": -5e-6, "low_fba_i_vo1": 5e-6,
     }
@@ -259,7 +260,7 @@ def test_parameters_with_a_missing_excitation_fail():
         extract.model_parameters(block_op(TRUE), tables, 3.0, TRANSISTOR)
 
 
-@pytest.mark.parametrize("key, value", [("floor_i_vstage", -4e-6), ("sense_i_vstage", -9e-6)], ids=["floor", "sense"])
+@pytest.mark.parametrize("key, value", [("floor_i_vstage", -4e-6), ("i_vpb", -0.0099)], ids=["floor", "diode"])
 def test_parameters_with_a_reversed_stage2_current_fail(key, value):
     op = dict(block_op(TRUE), **{key: value})
     with pytest.raises(MeasurementError):
