@@ -44,11 +44,17 @@ blocks:
 	  signoff sim benches/blocks.toml calsw --corner $$corner || exit 1; \
 	done
 
-layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds
+layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/extracted/pass_merged.spice
 
 build/layout/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	mkdir -p build/layout
 	$(PYTHON) layout/$*.py $@
+
+# the pass block's extraction with its 200 fingers merged into one instance, as
+# the schematic writes it, which the benches simulate a third faster
+build/extracted/pass_merged.spice: build/layout/pass.gds analog/pass.spice scripts/merge_fingers.py
+	signoff extract signoff/pass.toml pass
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pass.spice $@
 
 # start-ups with the clock phase moved in 5 ns steps, none of which may stop
 PHASES = 0.202u,0.207u,0.212u,0.217u,0.222u,0.227u,0.232u,0.237u,0.242u,0.247u,0.252u,0.257u,0.262u,0.267u,0.272u,0.277u,0.282u,0.287u,0.292u,0.297u,0.302u,0.307u,0.312u,0.317u
