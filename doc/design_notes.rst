@@ -484,3 +484,75 @@ slow samples of CI all finished (sample 6 included), with errors from
 other run-mode benches take each load from its own operating point, and none
 of their runs in CI and in the records fell back to the transient operating
 point.
+
+Clamp current at the full-load level
+------------------------------------
+
+At slow the trimmed output was 1.19 mV low at 10 mA, while the amplifier's
+residual at 1 mA was only 0.17 mV and its gain at OUT1 = 1.17 V was still
+83.6 dB. The clamp that held OUT1 at a replica's level for the current limit
+sat only about 0.27 V above OUT1's full-load level at slow, and its
+subthreshold tail drew a few nA from OUT1 there, which the amplifier's output
+can only supply with an input error. Load regulation at slow was 0.855 mV with
+the clamp and 0.053 mV with the clamp removed (operating points of the
+load-regulation deck at slow).
+
+Making the clamp a quarter of its follower instead of twice it moved the
+knee, and with it the limit: the short-circuit current rose from 28.6, 43.1
+and 63.2 mA to 43.9, 63.6 and 91.8 mA at slow, tt and fast. With a clamp of
+that form the tail at the full-load level and the limit are set by the same
+distance between the two OUT1 levels, so a limit below 60 mA at fast cannot
+come with an unloaded OUT1 at slow.
+
+The limit is now set by a quarter-width copy of the common source, whose
+drain LS is pulled up by 55 uA from the IBOUT mirror. Below the limit LS sits
+near VIN and the clamp's gate is above its source, so it is off outright.
+Past 220 uA in the common source LS falls and the clamp pulls OUT1 down. The
+clamp's current still runs through the sense that parks Cz. The replica
+chain of the old clamp and its bias mirror went, about 14 uA of quiescent
+current. Load regulation at slow is 0.053 mV and the trimmed error at slow
+nominal 0.39 mV (single runs of the load-regulation and trim benches).
+
+Phase margin that leaned on the clamp's tail
+--------------------------------------------
+
+Without the clamp's tail the 10 mA crossover at slow rose from 226 kHz to
+300 kHz and the phase margin fell from 68 to 46 degrees at 3.6 V (stability
+bench at slow, 10 mA, on schematics). The tail's conductance had sat in
+parallel with Rz at slow and lowered the mid-band gain. Rz is now three units
+instead of four, which lowers the mid-band gain by a quarter and moves the
+OUT1 pole up by a third. Cz rose from 62 um to 71.6 um a side (7.9 pF) to keep
+Rz Cz, and the floor current from 6 uA to 9 uA to keep the no-load crossover
+above the lag zero. The release sink's reference rose from 1.5 uA to 2.25 uA,
+because at 1.5 uA against the larger floor it engaged late and the release at
+slow took 55 us. The VREP and park replicas follow the floor. On schematics
+the stability bench at slow then gave 58 degrees at 10 mA and 67 degrees at no
+load.
+
+A pass device of 200 extracted fingers
+--------------------------------------
+
+Magic extracts each finger of the pass device as its own instance, so the
+drawn pass block put 230 transistor instances into every whole-circuit deck
+where the schematic has two. The search transient of the tt trim deck alone
+took 167 s of analysis time, where the whole deck had taken about 150 s
+before the output stage was drawn. The benches now simulate the pass block
+from its extraction with the parallel fingers merged into one instance each
+(scripts/merge_fingers.py), as the schematic writes them, with every
+extracted capacitor kept. signoff checks that this netlist matches the
+schematic. Each merged instance draws one mismatch sample for all its
+fingers, as the schematic's instance does. The regulator's spec check took
+1502 s with the fingers apart, with a few single-bench runs beside it, and
+1083 s with them merged.
+
+Held-code operating point without a solution
+--------------------------------------------
+
+In a sign-off run made before commit 7c7c2e7, slow sample 7 of the trim
+bench found its code (31) but the operating point at 10 mA with that code
+held had no solution: gmin stepping, true gmin stepping and source stepping
+failed, and the transient operating point stopped with every node at NaN.
+With nodesets added for RUN and VREP at their run levels, the bias cell's
+nodes on, and the current limit's sense node LS at VIN, the same sample
+converged, and slow samples 1 to 7 finished with errors of 0.21 mV to
+0.66 mV. Which of the added nodesets is needed was not separated.
