@@ -8,7 +8,6 @@ trim search with mismatch in transient, then the found code held in run mode at 
 .include $ROOT/benches/trim_sar_logic.spice
 
 .include $ROOT/benches/held_code.inc
-iback 0 vout dc 0
 ilight 0 vout pwl(0 0 1 0)
 
 * clock from the source, enable through a kit cell, the clock stopped after the search
@@ -22,7 +21,7 @@ xbenable en enable_in vddl 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(vout) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(vout) v(xcore.fba) v(ref) v(ready) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 * the enable comes 0.35 us after the first rising clock edge, and ready rises at
 * the falling edge at 8.75 us, eight clock cycles later; the transient ends
 * 0.35 us after it, as the code is held from then on
@@ -47,7 +46,7 @@ if finished
   let code = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4 + 32 * bit5
   echo "trim_code = $&code"
 
-  * the code held in run mode, read at 10 and 1 mA from operating points
+  * the code held in run mode, 10 mA from an operating point
   alterparam hold = 1
   alterparam code0 = $&bit0
   alterparam code1 = $&bit1
@@ -58,25 +57,31 @@ if finished
   alterparam iload = 1e-2
   reset
   op
-  * the lighter loads are set by a current back into the output, and 0.1 mA
-  * is reached by a transient from the 1 mA point: its own operating point
-  * found no solution at slow for 4 of 60 samples (design notes)
-  alter iback dc = 9e-3
-  op
-  alter @ilight[pwl] = [ 0 0 10u 0 11u 0.9m ]
-  tran 0.1u 200u 0 0.5u
-  meas tran light_vout avg v(vout) from=190u to=200u
+  * the lighter loads are set by a current back into the output within one
+  * transient from the 10 mA point, 1 mA from 10 us and 0.1 mA from 140 us,
+  * each read over the last 10 us of its 130 us, over eight times Rz Cz:
+  * operating points at either load found no solution at slow for a few
+  * samples in 60 (design notes)
+  alter @ilight[pwl] = [ 0 0 10u 0 11u 9m 140u 9m 141u 9.9m ]
+  tran 0.1u 270u 0 0.5u
+  let held = time[length(time) - 1] ge 269e-6
+  if held
+    meas tran middle_vout avg v(vout) from=130u to=140u
+    meas tran middle_fba avg v(xcore.fba) from=130u to=140u
+    meas tran middle_ref avg v(ref) from=130u to=140u
+    meas tran light_vout avg v(vout) from=260u to=270u
 
-  let e1 = abs(op1.v(vout) - 1.2)
-  let e2 = abs(op2.v(vout) - 1.2)
-  let e3 = abs(light_vout - 1.2)
-  let worst = e1 * (e1 ge e2) * (e1 ge e3) + e2 * (e2 gt e1) * (e2 ge e3) + e3 * (e3 gt e1) * (e3 gt e2)
-  let error_mV = worst * 1000
-  echo "error_mV = $&error_mV"
+    let e1 = abs(op1.v(vout) - 1.2)
+    let e2 = abs(middle_vout - 1.2)
+    let e3 = abs(light_vout - 1.2)
+    let worst = e1 * (e1 ge e2) * (e1 ge e3) + e2 * (e2 gt e1) * (e2 ge e3) + e3 * (e3 gt e1) * (e3 gt e2)
+    let error_mV = worst * 1000
+    echo "error_mV = $&error_mV"
 
-  * amplifier offset left after the trim, at 1 mA
-  let residual_mV = abs(op2.v(xcore.fba) - op2.v(ref)) * 1000
-  echo "residual_mV = $&residual_mV"
+    * amplifier offset left after the trim, at 1 mA
+    let residual_mV = abs(middle_fba - middle_ref) * 1000
+    echo "residual_mV = $&residual_mV"
+  end
 end
 .endc
 .end

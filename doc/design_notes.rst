@@ -475,12 +475,15 @@ instances, so a deck with one instance more or less draws other samples,
 and single-sample trials do not separate a remedy from a new draw. The cause
 was not found.
 
-The trim bench now reaches the lighter loads from the 10 mA point: 1 mA by a
-current source back into the output, with no reset, and 0.1 mA by a 200 us
-transient from the 1 mA point, in which the load steps down at 10 us, with the
-output read as the average from 190 us to 200 us. With that bench the ten
-slow samples of CI all finished (sample 6 included), with errors from
-0.60 mV to 3.32 mV. The 60-sample record was not made again with it. The
+The trim bench then reached 1 mA by a current source back into the output,
+with no reset, and 0.1 mA by a 200 us transient from the 1 mA point. With
+the output stage drawn, ``make samples`` at commit 7c7c2e7 found the 1 mA
+operating point without a solution for slow samples 13, 29 and 41, after the
+10 mA point had converged. The bench now reaches both lighter loads in one
+transient from the 10 mA operating point: a current back into the output
+takes the load to 1 mA at 10 us and to 0.1 mA at 140 us, and each level is
+read as the average over the last 10 us of its 130 us, over eight times Rz Cz
+at slow. The
 other run-mode benches take each load from its own operating point, and none
 of their runs in CI and in the records fell back to the transient operating
 point.
