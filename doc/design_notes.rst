@@ -530,7 +530,9 @@ above the lag zero. The release sink's reference rose from 1.5 uA to 2.25 uA,
 because at 1.5 uA against the larger floor it engaged late and the release at
 slow took 55 us. The VREP and park replicas follow the floor. On schematics
 the stability bench at slow then gave 58 degrees at 10 mA and 67 degrees at no
-load.
+load. With the three blocks extracted, the CI run at commit 3282d3d gives at
+least 57.3 degrees at 10 mA (slow, 3.6 V) and 60.1 degrees at no load (fast,
+2.5 V).
 
 A pass device of 200 extracted fingers
 --------------------------------------

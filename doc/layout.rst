@@ -29,7 +29,9 @@ calsw and the level shifters are still simulated from their schematics.
      - mirror ratio at 10 mA, 90 to 110
      - 58241 um2
 
-The areas are signoff's figures from the runs of commit 69654fc.
+The areas are signoff's figures from the CI run at commit 3282d3d, which gave
+the capacitance into OUT1 as 98.8 fF at tt, 94.0 fF at slow and 104.5 fF at
+fast, and the mirror ratio as 103.1, 100.7 and 105.5.
 
 stage2
 ------
@@ -45,7 +47,8 @@ more current than its 8 um finger at tt and 21 % at slow.
 Rz is three rhigh rows of w = 1 um and l = 289 um lying along x, as the ota's
 constant-gm resistor. OUT1 and the join between the first and second unit stay
 at the left-hand end of the rows, so OUT1 carries about 3 fF of wiring. Cz is
-one cap_cmim of 71.6 um by 71.6 um beside the rows. The release sink carries up
+one cap_cmim of 71.6 um by 71.6 um beside the rows, a single unit because it
+is within the kit's 5625 um2 for one unit. The release sink carries up
 to 0.6 mA from VOUT on 2 um Metal3 straps, which leave at the top edge as the
 block's own VOUT and GND pins.
 
@@ -61,7 +64,10 @@ middle row 24, and the diode load's two fingers share their GATE drain at the
 centre of the middle row, which is the centroid of the array, so both see the
 same gradient. The divider is ten vertical rhigh units of 20 um by 220 um in
 the order D A B B A B A A B D, with A the top half and B the bottom half, and
-the dummies tied to GND.
+the dummies tied to GND. The divider's own parasitic capacitance puts a pole
+on FBD at 14.2 MHz at tt, 9.8 MHz at slow and 21.7 MHz at fast (the pass
+block's bench in the same run), at least 30 times the
+largest 10 mA crossover of the stability bench.
 
 The divider's top is fed only by its own Metal3 sense line, which starts
 under the VOUT label at the middle of the collector's edge and carries the

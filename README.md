@@ -46,46 +46,59 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit eac215c on 2026-12-26 (SIGNOFF PASS, 1067 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota is simulated from the capacitance extraction of its layout, and the other blocks from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit 3282d3d on 2026-12-26 (SIGNOFF PASS, 1120 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota, stage2 and the pass block are simulated from the capacitance extractions of their layouts, and the comparator, calsw and the level shifters from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| regulates (startup.error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
-| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV | | 0.59 to 1.19 | |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.26 to 1.82 | 0.60 to 3.32 | 0.18 to 1.76 |
-| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.02 to 0.47 | 0.02 to 0.41 | 0.01 to 0.44 |
-| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.01 to 3.65 | 0.01 to 3.52 | 0.05 to 3.88 |
+| regulates (startup.error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
+| regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV |  | 0.39 to 0.42 |  |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.05 to 0.84 | 0.17 to 0.67 | 0.09 to 0.96 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.02 to 0.48 | 0.02 to 0.47 | 0.00 to 0.44 |
+| offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.01 to 3.65 | 0.01 to 3.52 | 0.04 to 3.88 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
-| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 63.2 to 70.3 | 65.4 to 76.5 | 61.8 to 69.8 |
-| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 64.5 to 65.4 | 62.0 to 66.2 | 59.0 to 60.1 |
-| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 50.5 | 47.6 | 53.7 |
-| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 59.8 | 55.5 | 59.0 |
-| load_regulation (loadreg.delta_mV) | at most 3 mV | 0.22 | 0.86 | 0.17 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 66.4 to 72.3 | 57.3 to 72.3 | 62.3 to 71.1 |
+| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 67.4 to 67.5 | 66.5 to 69.4 | 60.1 to 61.7 |
+| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 50.6 | 45.6 | 54.5 |
+| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 59.5 | 58.1 | 58.4 |
+| load_regulation (loadreg.delta_mV) | at most 3 mV | 0.060 | 0.049 | 0.085 |
 | search_cycles (startup.search_cycles) | at most 10 | 8 | 8 | 8 |
-| settling (startup.settle_us) | at most 200 us | 49.1 | 79.0 | 35.9 |
+| settling (startup.settle_us) | at most 200 us | 86.8 | 114.7 | 57.9 |
 | bias_start (startup.bias_start_us) | at most 3 us | 0.97 | 1.09 | 0.87 |
-| lag_tail at 250 us (startup.tail_mV) | at most 0.5 mV | 0.001 | 0.011 | 0.000 |
-| settled_error (startup.settled_error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
-| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.43 | 1.19 | 0.23 |
-| load_step_recovery, worst edge (load_step.recovery_us) | at most 50 us | 21.5 | 33.0 | 29.7 |
-| load_step_peak, either edge (load_step.peak_mV) | at most 15 mV | 8.47 | 8.80 | 8.33 |
-| line_step, 2.5 V to 3.6 V at 10 mA (line_step.excursion_mV) | at most 2 mV | 0.65 | 0.99 | 0.53 |
-| quiescent at no load (quiescent.iq_uA) | at most 120 uA | 104.7 | | |
-| quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0 | | |
-| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 0 | | |
-| model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.046 | 0.074 | 0.023 |
-| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 67.5 | 78.7 | 69.8 |
-| logic_bench, 240 searches around the model (logic.failures) | 0 | 0 | | |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | | |
-| flow_violations (flow.violations) | 0 | 0 | | |
-| flow_setup_slack, worst of slow and fast (flow.setup_slack_ns) | at least 0 ns | 19.0 | | |
-| flow_hold_slack, worst of slow and fast (flow.hold_slack_ns) | at least 0 ns | 0.117 | | |
+| lag_tail at 250 us (startup.tail_mV) | at most 0.5 mV | 0.005 | 0.000 | 0.000 |
+| settled_error (startup.settled_error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
+| enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
+| load_step_recovery, worst edge (load_step.recovery_us) | at most 50 us | 36.9 | 36.0 | 32.1 |
+| load_step_peak, either edge (load_step.peak_mV) | at most 15 mV | 9.65 | 9.68 | 9.65 |
+| line_step, 2.5 V to 3.6 V at 10 mA (line_step.excursion_mV) | at most 2 mV | 0.62 | 0.61 | 0.54 |
+| output_noise, 10 Hz to 100 kHz, worse of 10 mA and 0.1 mA (noise.noise_uV) | at most 100 uV | 40.6 | 37.4 | 44.6 |
+| noise_resistor, a lone rhigh unit over 4kTR (noise_devices.resistor_ratio) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
+| noise_mos, a lone HV NMOS over 4kT gm (noise_devices.mos_gamma) | 0.5 to 1.5 | 0.82 | 0.83 | 0.83 |
+| short_circuit_current through 1 ohm (short_circuit.short_circuit_mA) | 15 to 60 mA | 25.8 | 21.5 | 39.4 |
+| short_circuit_recovery 200 us after release (short_circuit.recovered_error_mV) | at most 5 mV | 1.22 | 1.21 | 1.46 |
+| quiescent at no load (quiescent.iq_uA) | at most 120 uA | 98.1 |  |  |
+| quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0 |  |  |
+| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 0 |  |  |
+| model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.046 | 0.034 | 0.032 |
+| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 69.7 | 63.3 | 72.8 |
+| logic_bench, 240 searches around the model (logic.failures) | 0 | 0 |  |  |
+| logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |
+| flow_violations (flow.violations) | 0 | 0 |  |  |
+| flow_setup_slack, worst of slow and fast (flow.setup_slack_ns) | at least 0 ns | 19.0 |  |  |
+| flow_hold_slack, worst of slow and fast (flow.hold_slack_ns) | at least 0 ns | 0.117 |  |  |
 
-The model, logic and flow rows run once or at each corner as their configuration says: the logic bench and the reset test do not depend on the analog corner, and the flow script times the routed logic at the standard cells' own slow and fast corners (its rows stand in the tt column). The three planted faults of signoff/ldo.toml were each caught in that run: the clamp replica's width by load_regulation, the stage2 diode load drawn at a tenth of its width by the model's phase margin, and READY a cycle early by the logic bench.
+The model, logic and flow rows run once or at each corner as their configuration says: the logic bench and the reset test do not depend on the analog corner, and the flow script times the routed logic at the standard cells' own slow and fast corners (its rows stand in the tt column). The two planted faults of signoff/ldo.toml were each caught in that run: the current limit's reference device written and drawn at a tenth of its width, by load_regulation, and READY a cycle early, by the logic bench.
 
 The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.09 us after the start of the supply ramp in the slowest case of that run.
 
-The drawn ota passes `signoff run signoff/ota.toml` (SIGNOFF PASS in the same CI run): DRC clean, LVS matched, 52131 um2, open-loop gain 80.2 dB at tt, 81.7 dB at slow and 75.3 dB at fast on the extraction, and the planted layout fault caught by LVS.
+The three drawn blocks pass their own sign-off in the same CI run, each with DRC clean, LVS matched and its planted layout fault caught:
+
+| Configuration | Row on the block alone | tt | slow | fast | Area |
+|---|---|---|---|---|---|
+| signoff/ota.toml | open-loop gain, at least 70 dB | 81.0 | 82.2 | 78.0 | 52131 um2 |
+| signoff/stage2.toml | capacitance into OUT1 at 10 mA, at most 121.2 fF | 98.8 | 94.0 | 104.5 | 32879 um2 |
+| signoff/pass.toml | mirror ratio at 10 mA, 90 to 110 | 103.1 | 100.7 | 105.5 | 58241 um2 |
+
+The pass block's drain to VOUT path is 15.9 mohm, 0.16 mV at 10 mA, by hand from the kit's sheet and cut resistances (doc/layout.rst).
 
 ## Use
 
@@ -126,16 +139,18 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 
 ## Open items
 
-signoff/pending lists every row and budget that is not met, and every part that is not built yet, each with its reason and the attempts made. Every part of the specification is built. Of its rows, one budget is unmet: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 150 s for a tt trim run), after three recorded attempts. The others are parts of the plan that are not built yet (the drawn output stage, comparator, switches and core, output noise, the current-limit bench, a divider sized for 2 mV, and the modes) and the trim record below.
+signoff/pending lists every row and budget that is not met, and every part that is not built yet, each with its reason and the attempts made. Every part of the specification is built. Of its rows, one budget is unmet: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 180 s of wall time for a tt trim run of `make samples`, eight at once), after three recorded attempts. The others are parts of the plan that are not built yet: the drawn comparator, level shifter, calsw and core, and the modes.
 
-The records outside CI: `make batch` finished 48 of 48 start-ups at commit 0af391e, before the release sink became a current mirror (doc/records/startup_batch.csv: 8-cycle searches, settling within 79.0 us at slow and 36.0 us at fast, lag tail at most 0.011 mV). `make model_records` measured 36 of 36 points at commit 65b2aa4. `make crossings` met every row at the four crossings at commit 65b2aa4 (doc/crossings.rst). `make samples` at commit 65b2aa4 finished 176 of 180 trim runs (doc/records/trim_samples.csv: residual at most 0.49 mV, error at most 3.32 mV); slow samples 6, 12, 46 and 51 lost their 0.1 mA operating point, which the trim bench now reaches by a transient, and the record was not made again. `make trim_sweep` (8000 of 8000 searches on the nearest code in doc/records/trim_sweep.csv) was made before this stage2, with the model parameters of the earlier design.
+`make samples` at commit 0414f58 finished all 180 trim runs (doc/records/trim_samples.csv): the output error after trim is at most 1.16 mV at tt, 1.15 mV at slow and 1.25 mV at fast, and the offset left at most 0.49 mV. That is within the 2 mV that the larger divider was sized for.
+
+The other records outside CI were made on earlier designs and were not made again after stage2 gained its new current limit, three Rz units, the 7.9 pF Cz and the 9 uA floor, or after stage2 and the pass block were drawn. `make batch` finished 48 of 48 start-ups at commit 0af391e (doc/records/startup_batch.csv). `make model_records` measured 36 of 36 points at commit 65b2aa4. `make crossings` met every row at the four crossings at commit 65b2aa4 (doc/crossings.rst). `make trim_sweep` (8000 of 8000 searches on the nearest code in doc/records/trim_sweep.csv) was made before the load-transient work, with the model parameters of that design.
 
 ## Design notes
 
 doc/design_review.rst keeps the faults found in the plan before design work, with their fixes and the runs that cover them. doc/design_notes.rst records each failure met while building the first cut, with its cause and fix.
 
 The first cut departs from the plan in a few places:
-- fu at 10 mA is about 250 kHz, below the planned 0.5 MHz to 1 MHz, because the common-source device is sized so that OUT1 stays above 0.45 V at no load. Phase margin and PSRR still have margin.
+- fu at 10 mA is 207 kHz to 263 kHz, below the planned 0.5 MHz to 1 MHz, because the common-source device is sized so that OUT1 stays above 0.45 V at no load. Phase margin and PSRR still have margin.
 - Cz is 7.9 pF behind an Rz of three rhigh units, so a load step recovers within 1 mV in under 40 us. A 9 uA floor current into the common source, beside the diode load, holds the no-load crossover above the lag zero without idling the pass device.
 - The current limit is set by a quarter-width copy of the common source against a reference current. Below the limit the clamp on OUT1 is off outright, because a clamp held at a replica's level drew a few nA from OUT1 at slow and 10 mA and moved the output by 0.8 mV.
 - The diode load of stage2 sits among the pass device's fingers in the pass block, so that the 1:100 mirror sees one gradient.
