@@ -158,5 +158,5 @@ The first cut departs from the plan in a few places:
 - A release sink at VOUT takes the overshoot after a load release, which the pass device cannot sink.
 - The trim DAC's reference mixes IBIAS with the constant-gm cell's current, so the LSB no longer follows absolute temperature.
 - The start-up and trim benches stop their clock after a fixed count of pulses, once the search has ended, because the logic then only holds its code. The quiescent bench keeps the 1 MHz clock running through its window.
-- The trim bench runs the search in transient, then holds the found code and reads the three loads from operating points in the same deck.
+- The trim bench runs the search in transient, then holds the found code, reads 10 mA from an operating point and 1 mA and 0.1 mA from one transient in the same deck.
 - The logic is simulated as XSPICE gates, not in co-simulation or on the kit's flip-flops (doc/design_notes.rst, transients that stopped at a clock edge).
