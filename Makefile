@@ -51,7 +51,8 @@ build/layout/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	$(PYTHON) layout/$*.py $@
 
 # the pass block's extraction with its 200 fingers merged into one instance, as
-# the schematic writes it, which the benches simulate a third faster
+# the schematic writes it; with the fingers apart the sign-off's spec check
+# took 1502 s against 1083 s
 build/extracted/pass_merged.spice: build/layout/pass.gds analog/pass.spice scripts/merge_fingers.py
 	signoff extract signoff/pass.toml pass
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pass.spice $@

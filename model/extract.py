@@ -151,7 +151,7 @@ def model_parameters(op, ac, vin, transistor):
     whole regulator at the same condition.
     """
     missing = [name for name in ("vfba", "vo1", "vo2", "vin", "vgb", "vob", "voc", "irep") if name not in ac]
-    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "i_vstage", "gate_vin_i_vstage",
+    missing += [name for name in ("i_vo1", "i_vo2", "i_vmain", "gate_vin_i_vstage",
                                   "floor_i_vstage", "i_vob", "i_voc", "i_vpb", "v_fbdc", "v_gate",
                                   "v_vrep", "code33_i_vo1", "high_fba_i_vo1", "low_fba_i_vo1") if name not in op]
     missing += [name for name in ("out1", "gate", "vout", "fba", "ref") if name not in transistor]

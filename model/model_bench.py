@@ -217,7 +217,7 @@ def block_deck(header, netlist, folder, vddl, transistor, nodesets=None):
         lines += [f"print all > {folder}/block_nodes.txt", ".endc", ".end"]
         return "\n".join(lines).replace("{vddl}", repr(vddl)) + "\n"
     lines += [
-        f"wrdata {folder}/block_op.txt i(vo1) i(vo2) i(vmain) i(vstage) i(vob) i(voc) i(vpb) v(fbdc) v(gate) v(vrep)",
+        f"wrdata {folder}/block_op.txt i(vo1) i(vo2) i(vmain) i(vob) i(voc) i(vpb) v(fbdc) v(gate) v(vrep)",
         "alter vcode0 dc = {vddl}",
         "op",
         f"wrdata {folder}/block_code33.txt i(vo1)",
@@ -254,7 +254,7 @@ def run_blocks(header, netlist, folder, vddl, transistor):
     run_ngspice(block_deck(header, netlist, folder, vddl, transistor, nodesets), folder, "blocks")
     first = scalar_row(read(folder, "block_op.txt"))
     op = {
-        "i_vo1": first["i(vo1)"], "i_vo2": first["i(vo2)"], "i_vmain": first["i(vmain)"], "i_vstage": first["i(vstage)"],
+        "i_vo1": first["i(vo1)"], "i_vo2": first["i(vo2)"], "i_vmain": first["i(vmain)"],
         "i_vob": first["i(vob)"], "i_voc": first["i(voc)"], "i_vpb": first["i(vpb)"], "v_fbdc": first["v(fbdc)"],
         "v_gate": first["v(gate)"], "v_vrep": first["v(vrep)"],
         "code33_i_vo1": scalar_row(read(folder, "block_code33.txt"))["i(vo1)"],

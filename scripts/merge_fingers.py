@@ -42,7 +42,7 @@ def mos(line):
 
 
 def merge(text):
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     for line in logical_lines(text):
         found = mos(line)
         if found is None:
@@ -58,16 +58,10 @@ def merge(text):
             parameters = dict(parameters, ad=parameters.get("as", "0"), pd=parameters.get("ps", "0"),
                               **{"as": parameters.get("ad", "0"), "ps": parameters.get("pd", "0")})
         other = tuple(sorted((key, text) for key, text in parameters.items() if key not in JUNCTION))
-        key = (model, drain, gate, source, body, other)
-        if key not in groups:
-            groups[key] = []
-            order.append(key)
-        groups[key].append(parameters)
+        groups.setdefault((model, drain, gate, source, body, other), []).append(parameters)
 
     merged = []
-    for number, key in enumerate(order):
-        model, drain, gate, source, body, other = key
-        fingers = groups[key]
+    for number, ((model, drain, gate, source, body, other), fingers) in enumerate(groups.items()):
         width = value(dict(other)["w"])
         sums = {name: sum(value(finger.get(name, "0")) for finger in fingers) for name in sorted(JUNCTION)}
         rest = " ".join(f"{name}={text}" for name, text in other if name != "w")

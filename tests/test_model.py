@@ -207,7 +207,7 @@ def block_op(true):
     return {
         # stage2 draws 10 uA of bias and the 6 uA floor; the held pass copy draws 10 mA
         # and 100 uA through the diode load
-        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "i_vstage": -16e-6, "gate_vin_i_vstage": -10e-6,
+        "i_vo1": 2e-9, "i_vo2": -2e-9, "i_vmain": -26e-6, "gate_vin_i_vstage": -10e-6,
         "floor_i_vstage": -16e-6, "i_vpb": -0.0101, "i_vob": 0.01 - divider_current,
         "i_voc": -divider_current, "v_fbdc": vout * true["r_bot"] / (true["r_top"] + true["r_bot"]), "v_gate": 2.0,
         "v_vrep": 0.76, "code33_i_vo1": 2e-9 + 0.75e-3 * true["gm1"], "high_fba_i_vo1": -5e-6, "low_fba_i_vo1": 5e-6,
