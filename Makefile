@@ -44,11 +44,14 @@ blocks:
 	  signoff sim benches/blocks.toml calsw --corner $$corner || exit 1; \
 	done
 
-layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/extracted/pass_merged.spice
+layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/layout/level_up.gds build/extracted/pass_merged.spice
 
 build/layout/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	mkdir -p build/layout
 	$(PYTHON) layout/$*.py $@
+
+# the level shifter is drawn once and placed whole by both its parents
+build/layout/comparator.gds build/layout/calsw.gds: build/layout/level_up.gds
 
 # the pass block's extraction with its 200 fingers merged into one instance, as
 # the schematic writes it; with the fingers apart the sign-off's spec check

@@ -200,6 +200,7 @@ class Drawing:
         self.library = gdstk.Library(name)
         self.top = gdstk.Cell(name)
         self.placed = []
+        self.blocks = []
         self.channels = []
         self.wells = []
 
@@ -388,10 +389,43 @@ class Drawing:
     def label(self, net, layer, x, y):
         self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
+    # a drawn block's GDS placed whole, so that it is drawn once for all its
+    # parents; its labels are taken off, so that the parent's LVS sees only the
+    # joins that the parent draws, and their points are handed back instead
+    def block(self, path, x, y, rotation=0):
+        library = gdstk.read_gds(str(path))
+        top = library.top_level()
+        assert len(top) == 1, f"{path} has {len(top)} top cells"
+        cell = top[0]
+        turns = round(rotation / 90) % 4
+        ports = {}
+        for label in cell.labels:
+            px, py = label.origin
+            for _ in range(turns):
+                px, py = -py, px
+            ports.setdefault(label.text, []).append(((label.layer, label.texttype), snap(x + px), snap(y + py)))
+        cell.remove(*cell.labels)
+        self.blocks.append((library, cell, (snap(x), snap(y)), turns * 90))
+        box = cell.bounding_box()
+        corners = [box[0], (box[1][0], box[0][1]), box[1], (box[0][0], box[1][1])]
+        for _ in range(turns):
+            corners = [(-cy, cx) for cx, cy in corners]
+        left, bottom = min(c[0] for c in corners), min(c[1] for c in corners)
+        right, top_edge = max(c[0] for c in corners), max(c[1] for c in corners)
+        return ports, (snap(x + left), snap(y + bottom), snap(x + right), snap(y + top_edge))
+
     def finish(self, path):
         cells = self.kit.export(self.library)
         for name, origin, rotation in self.placed:
             self.top.add(gdstk.Reference(cells[name], origin, rotation=rotation * 3.141592653589793 / 180))
+        # kit cells of the same name are the same PCell variant, so one copy stands for all
+        names = {cell.name for cell in self.library.cells}
+        for library, cell, origin, rotation in self.blocks:
+            for sub in library.cells:
+                if sub.name not in names:
+                    self.library.add(sub)
+                    names.add(sub.name)
+            self.top.add(gdstk.Reference(cell, origin, rotation=rotation * 3.141592653589793 / 180))
         self.library.add(self.top)
         self.library.write_gds(str(path))
 
