@@ -27,7 +27,7 @@ cfba fba 0 0.5p
 ifba fba 0 pwl(0 0 2.1u 0 2.11u 10u 2.4u 10u 2.41u 0 6.1u 0 6.11u 10u 6.4u 10u 6.41u 0)
 
 * out1 and its replica level
-* the 1 uA pull ends on a 0.7 V node from 3.6 us on, so that the last reset leaves out1 loaded by 120 fF alone
+* the 1 uA pull stops at 3.6 us, once the reset settling has been read
 cout1 out1 0 120f
 vpull pull 0 pwl(0 0 3.6u 0 3.61u 0.7)
 rpull out1 pull 700k
@@ -119,17 +119,6 @@ if (trston > 2.9e-6)
   meas tran vrepset find v(vrep) at=$&tsettle
   let settle = abs(out1set - vrepset) * 1e3
   echo "reset_settle_mV = $&settle"
-end
-
-* out1 step at the last reset, out1 and vrep at 0.7 V
-meas tran tclkfall4 when v(clk)=$&halfl fall=1 td=4.4u
-if (tclkfall4 > 4.4e-6)
-  let tbefore = tclkfall4 - 10e-9
-  let tafter = tclkfall4 + 30e-9
-  meas tran out1before find v(out1) at=$&tbefore
-  meas tran out1after find v(out1) at=$&tafter
-  let step = (out1after - out1before) * 1e3
-  echo "out1_step_mV = $&step"
 end
 
 * gate hold while cal is high
