@@ -44,7 +44,8 @@ blocks:
 	  signoff sim benches/blocks.toml calsw --corner $$corner || exit 1; \
 	done
 
-layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/layout/level_up.gds build/extracted/pass_merged.spice
+layout: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/layout/level_up.gds build/extracted/pass_merged.spice \
+	build/layout/comparator.gds build/layout/calsw.gds build/layout/core.gds build/extracted/core_merged.spice
 
 build/layout/%.gds: layout/%.py layout/kit.py build/setup.stamp
 	mkdir -p build/layout
@@ -53,12 +54,22 @@ build/layout/%.gds: layout/%.py layout/kit.py build/setup.stamp
 # the level shifter is drawn once and placed whole by both its parents
 build/layout/comparator.gds build/layout/calsw.gds: build/layout/level_up.gds
 
+# the core places every drawn leaf whole and joins them over the top
+build/layout/core.gds: build/layout/ota.gds build/layout/stage2.gds build/layout/pass.gds build/layout/comparator.gds build/layout/calsw.gds
+
 # the pass block's extraction with its 200 fingers merged into one instance, as
 # the schematic writes it; with the fingers apart the sign-off's spec check
 # took 1502 s against 1083 s
 build/extracted/pass_merged.spice: build/layout/pass.gds analog/pass.spice scripts/merge_fingers.py
 	signoff extract signoff/pass.toml pass
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pass.spice $@
+
+# the core's extraction with the same merge, for its own configuration, which
+# names this file as its extraction; -D merged= lets magic extract it afresh
+build/extracted/core_merged.spice: build/layout/core.gds analog/ldo_core.spice analog/ota.spice analog/stage2.spice \
+		analog/pass.spice analog/comparator.spice analog/calsw.spice analog/level_up.spice scripts/merge_fingers.py
+	signoff extract signoff/core.toml ldo_core -D merged=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ldo_core.spice $@
 
 # start-ups with the clock phase moved in 5 ns steps, none of which may stop
 PHASES = 0.202u,0.207u,0.212u,0.217u,0.222u,0.227u,0.232u,0.237u,0.242u,0.247u,0.252u,0.257u,0.262u,0.267u,0.272u,0.277u,0.282u,0.287u,0.292u,0.297u,0.302u,0.307u,0.312u,0.317u

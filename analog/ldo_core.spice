@@ -8,14 +8,4 @@ xpass VIN GATE VOUT FBD GND pass
 xcomparator VIN VDDL GND OUT1 VREP CLK CAL DOUT VALID comparator
 xcalsw VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN calsw
 
-* estimated wiring between the blocks until the core is drawn; the ota,
-* stage2 and the pass block bring their own wiring from their extractions
-* gate's 200 fF once stood for the pass array's gate buses too, which the
-* pass block's extraction now holds, and stays as a bound on the run from
-* stage2 and calsw to the pass block
-cwout1 OUT1 GND 20f
-cwvrep VREP GND 30f
-cwgate GATE GND 200f
-cwfba FBA GND 15f
-
 .ends ldo_core

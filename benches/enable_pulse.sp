@@ -4,6 +4,7 @@ short enable pulse with cz discharged, then the full search, the found code held
 .param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
+.include $ROOT/benches/core_wiring.inc
 .include $ROOT/build/rtl/trim_sar.spice
 .include $ROOT/benches/trim_sar_logic.spice
 

@@ -4,6 +4,7 @@ quiescent current and clock ripple at no load after the search, output started a
 .param supply_start={vdd}
 .include $ROOT/benches/fixture.inc
 .include $ROOT/analog/ldo_core.spice
+.include $ROOT/benches/core_wiring.inc
 .include $ROOT/build/rtl/trim_sar.spice
 .include $ROOT/benches/trim_sar_logic.spice
 

@@ -230,7 +230,7 @@ def startup_netlist(output):
 def test_startup_tail_known_answer(tmp_path, amplitude, error):
     tau = 50e-6
     output = f"{number(1.2 + error)} + {number(amplitude)} * exp(-(time - 100u) / {number(tau)})"
-    figures = run(tmp_path, startup_netlist(output), control_block("startup.sp"))
+    figures = run(tmp_path, startup_netlist(output), control_block("startup.inc"))
     assert set(TAIL_FIGURES) <= set(figures), figures
 
     # tail left in the last average, 240-250 us
@@ -241,7 +241,7 @@ def test_startup_tail_known_answer(tmp_path, amplitude, error):
 
 
 def test_startup_flat_output_has_no_tail(tmp_path):
-    figures = run(tmp_path, startup_netlist("1.2015"), control_block("startup.sp"))
+    figures = run(tmp_path, startup_netlist("1.2015"), control_block("startup.inc"))
     assert "tail_tau_us" not in figures, figures
     assert figures["tail_mV"] == pytest.approx(0, abs=1e-6)
     assert figures["settled_error_mV"] == pytest.approx(1.5, rel=0.01)
@@ -254,7 +254,7 @@ def test_startup_flat_output_has_no_tail(tmp_path):
 def test_startup_uneven_output_gives_the_larger_step(tmp_path, first, last, tail, error):
     # 140-150 us at first, 190-200 us at 1.2 V, 240-250 us at last
     output = f"1.2 + (time < 170u ? {number(first)} : time < 220u ? 0 : {number(last)})"
-    figures = run(tmp_path, startup_netlist(output), control_block("startup.sp"))
+    figures = run(tmp_path, startup_netlist(output), control_block("startup.inc"))
     assert "tail_tau_us" not in figures, figures
     assert figures["tail_mV"] == pytest.approx(tail, rel=0.01)
     assert figures["settled_error_mV"] == pytest.approx(error, rel=0.01)
@@ -266,14 +266,14 @@ def test_startup_uneven_output_gives_the_larger_step(tmp_path, first, last, tail
     "1.2 + 0.2m * exp(time / 60u)",
 ], ids=["ramp", "ramp_at_roundoff", "growing"])
 def test_startup_drift_prints_no_tail(tmp_path, output):
-    figures = run(tmp_path, startup_netlist(output), control_block("startup.sp"))
+    figures = run(tmp_path, startup_netlist(output), control_block("startup.inc"))
     assert "trim_code" in figures, figures
     assert not set(TAIL_FIGURES) & set(figures), figures
 
 
 def test_startup_stopped_early_prints_nothing(tmp_path):
     # the copy stops at 200 us in place of 250 us
-    control = stop_early(control_block("startup.sp"), "200u")
+    control = stop_early(control_block("startup.inc"), "200u")
     figures = run(tmp_path, startup_netlist("1.2 + 6m * exp(-(time - 100u) / 50u)"), control)
     assert not figures, figures
 
