@@ -8,7 +8,6 @@ from kit import (METAL1, METAL2, METAL3, METAL4, METAL5, TOP_METAL1, TOP_METAL1_
 
 PORTS = ["VIN", "VDDL", "GND", "IBIAS", "REF", "CLK", "CAL", "HALF",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "DOUT", "VOUT"]
-LEAVES = Path("build/layout")
 
 METAL4_TEXT = (50, 25)
 METAL5_TEXT = (67, 25)
@@ -24,6 +23,7 @@ ARRAY = {VIA1: (0.19, 0.29, 0.1), VIA2: (0.19, 0.29, 0.1), VIA3: (0.19, 0.29, 0.
 WIRE = 0.3
 GAP = 2.0
 STRAP = 5.5
+SENSE = 20.0
 
 # the kit's technology LEF: ohm per square, ohm per cut, mA per um of width, mA per cut
 SHEET = {METAL2: 0.103, METAL3: 0.103, METAL4: 0.103, METAL5: 0.103, TOP_METAL1: 0.021}
@@ -32,25 +32,33 @@ DENSITY = {METAL2: 2.0, TOP_METAL1: 15.0}
 CUT_DENSITY = {VIA1: 0.4 * 0.19 ** 2, VIA2: 0.4 * 0.19 ** 2, VIA3: 0.4 * 0.19 ** 2, VIA4: 0.4 * 0.19 ** 2,
                TOP_VIA1: 1.4 * 0.42 ** 2}
 
-# the supplies are sized for the short-circuit row's 60 mA, the drops given at full load
+# the supplies are sized for the short-circuit row's 60 mA, the drops given at
+# full load; the divider's current at tt is all that the vout sense line carries
 LIMIT = 60.0
 LOAD = 10.0
+DIVIDER = 0.04
 
-# the vout plate from the collector's middle, where the divider senses, to the
-# top edge, in squares: a relaxation of the plate as drawn on a 0.5 um grid,
-# its slits left out, with the current entering along the collector's edge
-VOUT_SQUARES = 1.0
+# the vout plate from the collector's edge to the pin, in squares: a relaxation
+# of the plate as drawn on a 0.5 um grid, with the current entering along the
+# collector's edge and leaving by a landing as wide as the sense line at the pin
+VOUT_SQUARES = 1.55
+# the pass block's drains to its collector (Layout, output path resistance),
+# and its sense strap from the middle to the divider's vout ends as one path
+# at the whole current, as its script prints it
+PASS_OHMS = 0.0159
+PASS_SENSE_OHMS = 0.959
 
 
 class Core(Drawing):
 
-    def __init__(self, kit):
+    def __init__(self, kit, folder):
         super().__init__(kit, "ldo_core", PORTS)
+        self.folder = folder
         self.found = {}
 
     # a drawn leaf, with the metal under each of its port labels in the core's frame
     def leaf(self, name, x, y, rotation=0):
-        ports, box = self.block(LEAVES / f"{name}.gds", x, y, rotation)
+        ports, box = self.block(self.folder / f"{name}.gds", x, y, rotation)
         metal = {}
         for net, points in ports.items():
             for (layer, _), px, py in points:
@@ -149,7 +157,7 @@ def merged(shapes, layer=METAL3):
 
 def place(core):
     """The leaves' metal under their port labels, by leaf."""
-    probe = Core(core.kit)
+    probe = Core(core.kit, core.folder)
     leaves = {}
 
     # stage2 at the origin, the ota over it with the two out1 columns in line
@@ -233,9 +241,10 @@ def signals(core, leaves, outline):
     core.stack(spine_x, spine_low + 8.0, METAL1, METAL4)
 
     # fbd: down its lane, along the ota's foot, up between the ota and the pass
-    # block and over the pass block's top to the divider's track
+    # block and over the pass block's top to the end of the divider's fbd line,
+    # clear of the sense strap
     shape = pass_["FBD"][0]
-    fbd_x, fbd_y = snap(shape[1] + 1.0), snap((shape[2] + shape[4]) / 2)
+    fbd_x, fbd_y = snap(shape[3] - 1.0), snap((shape[2] + shape[4]) / 2)
     between = snap((core.found["ota"][2] + core.found["pass"][0]) / 2 + 0.5)
     over = snap(core.found["pass"][3] + 2.3)
     low = snap(channel + 6.2)
@@ -341,21 +350,16 @@ def power(core, leaves, outline):
     core.stack(x, gnd_y, METAL4, TOP_METAL1)
 
     # vin: two topmetal1 bars from the pin up the pass block's empty corner,
-    # then plates of metal2 to metal5 up its vin spine, metal3 parted round the
-    # divider's sense line
+    # then plates of metal2 to metal5 up its vin spine
     for box in riser:
         core.box(TOP_METAL1, *box)
     landing = (pocket, snap(sink + 1.5), riser[1][2], snap(strips[0][1] - 0.8))
     counts = {TOP_VIA1: sum(core.cuts(TOP_VIA1, box[0], landing[1], box[2], box[3]) for box in riser)}
     column = (snap(collector[2] + 0.6), snap(spine[2] - 0.15))
-    sense = [box for box in core.shapes("pass", METAL3) if box[0] < column[1] and box[2] > column[0] - 0.6]
-    parting = (snap(min(box[1] for box in sense) - 0.7), snap(max(box[3] for box in sense) + 0.7))
-    pieces = [landing, (column[0], landing[3], column[1], parting[0]), (column[0], parting[1], column[1], snap(spine[3] - 0.2))]
+    pieces = [landing, (column[0], landing[3], column[1], snap(spine[3] - 0.2))]
     for box in pieces:
         for cut, count in core.plate(box, METAL2, METAL5).items():
             counts[cut] = counts.get(cut, 0) + count
-    for layer in (METAL2, METAL4, METAL5):
-        core.box(layer, column[0], parting[0], column[1], parting[1])
     counts[VIA1] = core.cuts(VIA1, column[0], snap(spine[1] + 0.2), column[1], snap(spine[3] - 0.2))
     core.pin("VIN", TOP_METAL1, snap(riser[1][0] + 5.0), bottom + 0.1)
 
@@ -417,12 +421,24 @@ def power(core, leaves, outline):
         core.box(TOP_METAL1, x, strips[0][1], min(x + 26.0, right), top)
         x = snap(x + 28.0)
     core.box(TOP_METAL1, outer, landing[1] - 2.0, right, strips[0][1])
-    core.pin("VOUT", TOP_METAL1, snap((collector[2] + right) / 2), top - 0.1)
 
-    report(counts, counts_ground, riser, pieces, tie, bar, (collector[3] - collector[1], right - collector[2]))
+    # The vout pin sits on the top edge over the middle of the pass block's
+    # sense strap. The sense line drops from cuts under the pin to the strap on
+    # metal4 and touches the plate nowhere else, so the drop on the plate lies
+    # inside the loop and only the divider's current flows in the line.
+    strap = next(shape[1:] for shape in pass_["VOUT"] if shape[0] == METAL3[0])
+    x = snap((strap[0] + strap[2]) / 2)
+    pin = (x - SENSE / 2, snap(top - 4.5), x + SENSE / 2, snap(top - 0.5))
+    feed = (pin[0], strap[1], pin[2], strap[3])
+    sense = core.plate(pin, METAL4, TOP_METAL1) | core.plate(feed, METAL3, METAL4)
+    core.box(METAL4, pin[0], feed[1], pin[2], pin[3])
+    core.pin("VOUT", TOP_METAL1, x, top - 0.1)
+
+    report(counts, counts_ground, riser, pieces, tie, bar)
+    report_sense(sense, pin, feed)
 
 
-def report(counts, counts_ground, riser, pieces, tie, bar, plate):
+def report(counts, counts_ground, riser, pieces, tie, bar):
     """Widths and cuts against the LEF's densities at 60 mA, and the drops at 10 mA from sheet and cut resistance."""
     lines, total = [], 0.0
 
@@ -441,7 +457,7 @@ def report(counts, counts_ground, riser, pieces, tie, bar, plate):
     # the spine takes its current all along its length, so a third of the plates' length counts
     column = pieces[1][2] - pieces[1][0]
     sheet = 1 / sum(1 / SHEET[layer] for layer in (METAL2, METAL3, METAL4, METAL5))
-    length = pieces[2][3] - pieces[1][1]
+    length = pieces[1][3] - pieces[1][1]
     part(f"metal2 to metal5 plates, {column:.1f} um by {length:.1f} um", sheet * (length / 3) / column,
          f"{LIMIT / (4 * DENSITY[METAL2]):.1f} um needed")
     print("vin, pin to the pass block's vin spine:")
@@ -457,16 +473,36 @@ def report(counts, counts_ground, riser, pieces, tie, bar, plate):
     print("gnd, the pass block's ground strap to the pin:")
     print("\n".join(lines))
     print(f"  total {total * 1e3:.1f} mohm, {total * LOAD:.2f} mV at {LOAD:g} mA; the strap carries only the divider's"
-          f" 40 uA ({total * 0.04 * 1e3:.1f} uV), since the load current returns outside the core")
+          f" {DIVIDER * 1e3:g} uA ({total * DIVIDER * 1e3:.1f} uV), since the load current returns outside the core")
 
-    ohms = VOUT_SQUARES * SHEET[TOP_METAL1]
-    print(f"vout, the collector's middle to the pin: topmetal1 plate {plate[1]:.1f} um wide along the collector's"
-          f" {plate[0]:.1f} um edge, {VOUT_SQUARES:g} square, {ohms * 1e3:.1f} mohm, {ohms * LOAD:.2f} mV at {LOAD:g} mA")
+    ohms = PASS_OHMS + VOUT_SQUARES * SHEET[TOP_METAL1]
+    print(f"vout, the pass drains to the pin, inside the loop: {PASS_OHMS * 1e3:.1f} mohm in the pass block and"
+          f" {VOUT_SQUARES:g} squares of topmetal1 plate, {ohms * 1e3:.1f} mohm, {ohms * LOAD:.2f} mV at {LOAD:g} mA")
+
+
+def report_sense(cuts, pin, feed):
+    """The sense line's drop at the divider's current, which lies outside the loop."""
+    lines, total = [], 0.0
+
+    def part(name, ohms):
+        nonlocal total
+        total += ohms
+        lines.append(f"  {name:50} {ohms * 1e3:8.2f} mohm")
+
+    part(f"{NAMES[TOP_VIA1]}, {cuts[TOP_VIA1]} cuts", CUT_OHMS[TOP_VIA1] / cuts[TOP_VIA1])
+    part(f"{NAMES[VIA4]}, {cuts[VIA4]} cuts", CUT_OHMS[VIA4] / cuts[VIA4])
+    length = (pin[1] + pin[3]) / 2 - (feed[1] + feed[3]) / 2
+    part(f"metal4, {SENSE:.1f} um by {length:.1f} um", SHEET[METAL4] * length / SENSE)
+    part(f"{NAMES[VIA3]}, {cuts[VIA3]} cuts", CUT_OHMS[VIA3] / cuts[VIA3])
+    part("the pass block's strap and cuts to the vout ends", PASS_SENSE_OHMS)
+    print("vout sense line, the pin to the divider's vout ends, outside the loop:")
+    print("\n".join(lines))
+    print(f"  total {total * 1e3:.1f} mohm, {total * DIVIDER * 1e3:.1f} uV at the divider's {DIVIDER * 1e3:g} uA")
 
 
 def main():
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
-    core = Core(Kit())
+    core = Core(Kit(), Path(sys.argv[2] if len(sys.argv) > 2 else "build/layout"))
     leaves = place(core)
 
     # outline: the leaves, the supply strips along the bottom and straps up

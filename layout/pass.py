@@ -2,8 +2,8 @@
 import sys
 from pathlib import Path
 
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL4, METAL5, NWELL,
-                 THICK_OXIDE, TOP_METAL1, TOP_METAL1_TEXT, TOP_VIA1, VIA1, VIA2, VIA3, VIA4,
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_TEXT, METAL4, METAL5,
+                 NWELL, THICK_OXIDE, TOP_METAL1, TOP_METAL1_TEXT, TOP_VIA1, VIA1, VIA2, VIA3, VIA4,
                  Drawing, Kit, chain, dummy, pair, snap)
 
 PORTS = ["VIN", "GATE", "VOUT", "FBD", "GND"]
@@ -29,6 +29,13 @@ TOP_VIA = (0.42, 0.42, 0.5)
 UNIT_WIDTH = 20.0
 UNIT_LENGTH = 220.0
 UNIT_PITCH = 21.0
+SENSE_INSET = 0.5
+
+# the kit's technology LEF: ohm per square of metal2 to metal5 and per cut of via1 to via4
+SHEET = 0.103
+CUT_OHMS = 20.0
+# the divider's current at tt
+DIVIDER = 0.04
 
 
 def rows():
@@ -94,21 +101,6 @@ class Block(Drawing):
         counts[TOP_VIA1] = self.cuts(TOP_VIA1, top_box, *TOP_VIA)
         self.box(TOP_METAL1, top_box)
         return counts
-
-    # a few cuts on each level from metal3 up to topmetal1
-    def stack(self, x, y, half=0.6):
-        box = (x - half, y - half, x + half, y + half)
-        for layer in (METAL3, METAL4, METAL5, TOP_METAL1):
-            self.box(layer, box)
-        for layer in (VIA3, VIA4):
-            self.cuts(layer, box, *VIA)
-        size = TOP_VIA[0]
-        self.rect(TOP_VIA1, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via2(self, x, y):
-        self.rect(METAL2, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        self.rect(METAL3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        super().via2(x, y)
 
     def pass_array(self, x_centre, y_base):
         """Rows from the bottom up. Even rows have their gates below and VIN above, odd rows the reverse."""
@@ -185,13 +177,11 @@ class Block(Drawing):
                 counts[layer] = counts.get(layer, 0) + count
 
         # The level above takes VOUT along the collector's whole outer edge. The
-        # divider's sense line starts under the label, at the middle of that edge.
+        # divider is not joined to it here, but at the level above's VOUT pin.
         self.box(TOP_METAL1, collector)
-        tap = ((collector[0] + collector[2]) / 2, (collector[1] + collector[3]) / 2)
-        self.label("VOUT", TOP_METAL1_TEXT, *tap)
-        self.stack(*tap)
+        self.label("VOUT", TOP_METAL1_TEXT, (collector[0] + collector[2]) / 2, (collector[1] + collector[3]) / 2)
         counts[VIA1] = self.drain_cuts
-        return tap, vin_spine, counts
+        return vin_spine, counts
 
     def stripe(self, x, y0, y1):
         self.rect(METAL1, x - 0.08, min(y0, y1), x + 0.08, max(y0, y1))
@@ -210,7 +200,7 @@ class Block(Drawing):
         self.box(CONT, sorted_box(x - 0.08, edge + sign * 0.25, x + 0.08, edge + sign * 0.41))
         self.box(METAL1, sorted_box(x - 0.13, edge + sign * 0.2, x + 0.13, edge + sign * 0.46))
 
-    def divider(self, x_base, y_base, tap, sense_x):
+    def divider(self, x_base, y_base):
         """Units standing side by side, pads at both ends joined over metal2 tracks above and below."""
         name = self.kit.cell("rhigh", w=f"{UNIT_WIDTH:g}u", l=f"{UNIT_LENGTH:g}u")
         units = divider()
@@ -218,31 +208,62 @@ class Block(Drawing):
         low_pad = y_base - 0.28
         high_pad = y_base + UNIT_LENGTH + 0.28
         below = {"FBT": y_base - 2.0, "FBB": y_base - 2.8}
-        above = {"FBD": high_pad + 1.3, "VOUT": high_pad + 2.1}
+        above = {"FBD": high_pad + 1.3}
         ground_low = y_base - 4.5
         ground_high = high_pad + 3.3
-        points = {}
+        points, sensed, feeds = {}, [], []
 
         for n, (low, high) in enumerate(units):
             x0 = x_base + n * UNIT_PITCH
             self.place(name, x0, y_base)
             x = x0 + UNIT_WIDTH / 2
             for net, pad, tracks, ground in ((low, low_pad, below, ground_low), (high, high_pad, above, ground_high)):
+                if net == "VOUT":
+                    sensed.append(x0)
+                    continue
                 end = ground if net == "GND" else tracks[net]
                 self.rect(METAL1, x - 0.15, min(pad, end), x + 0.15, max(pad, end))
                 if net != "GND":
                     self.via1(x, end)
                     points.setdefault(net, []).append(x)
+                if net == "FBD":
+                    feeds.append((x, 1 if low == "FBT" else -1))
 
-        # sense line from the VOUT pin on metal3, the divider's tracks on metal2
-        points["VOUT"].append(sense_x)
+        # the divider's tracks on metal2
         for net, xs in points.items():
             y = {**below, **above}[net]
             self.rect(METAL2, min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
-        self.via2(sense_x, above["VOUT"])
-        self.rect(METAL3, sense_x - 0.2, tap[1] - 0.2, sense_x + 0.2, above["VOUT"])
-        self.rect(METAL3, tap[0] - 0.2, tap[1] - 0.2, sense_x + 0.2, tap[1] + 0.2)
-        self.label("FBD", METAL2_TEXT, max(points["FBD"]), above["FBD"])
+
+        # FBD is read from its own line, which joins the track where the track
+        # carries no current, between a unit that feeds it and one that draws
+        # on it, so the drop along the track stays out of the reading.
+        feeds.sort()
+        flow = 0
+        for (x, sign), (next_x, _) in zip(feeds, feeds[1:]):
+            flow += sign
+            if flow == 0:
+                tap = (x + next_x) / 2
+                break
+        line = above["FBD"] + 0.8
+        self.rect(METAL2, tap - 0.15, above["FBD"], tap + 0.15, line)
+        self.rect(METAL2, tap - 0.15, line - 0.15, max(points["FBD"]) + 0.25, line + 0.15)
+        self.label("FBD", METAL2_TEXT, max(points["FBD"]), line)
+
+        # The vout ends take the divider's current through cut arrays along
+        # their pads, below the fbd track, onto a metal3 strap that leaves by
+        # the top edge. The level above joins it to VOUT at its pin only.
+        strap = (min(sensed) + SENSE_INSET, high_pad - 0.13, max(sensed) + UNIT_WIDTH - SENSE_INSET, ground_high + 0.42)
+        middle = (strap[0] + strap[2]) / 2
+        self.box(METAL3, strap)
+        self.label("VOUT", METAL3_TEXT, middle, strap[3] - 0.1)
+        ends = []
+        for x0 in sensed:
+            box = (x0 + SENSE_INSET, high_pad - 0.13, x0 + UNIT_WIDTH - SENSE_INSET, high_pad + 0.77)
+            self.box(METAL1, box)
+            self.box(METAL2, box)
+            cuts = [self.cuts(layer, box, *VIA) for layer in (VIA1, VIA2)]
+            distance = abs(x0 + UNIT_WIDTH / 2 - middle)
+            ends.append((distance, cuts, SHEET * distance / (strap[3] - strap[1]) + sum(CUT_OHMS / count for count in cuts)))
 
         # substrate ties above and below, joined at the right
         length = snap(right - x_base + 2.0)
@@ -252,6 +273,7 @@ class Block(Drawing):
             self.rect(METAL1, x_base - 1.0, y - 0.42, x_base - 1.0 + length, y + 0.42)
         self.rect(METAL1, right + 0.2, ground_low - 0.42, right + 1.0, ground_high + 0.42)
         self.label("GND", METAL1_TEXT, right + 0.6, (ground_low + ground_high) / 2)
+        return strap, ends
 
 
 def sorted_box(x0, y0, x1, y1):
@@ -265,14 +287,21 @@ def main():
     # array's top level with the divider's upper substrate tie
     divider_base = 5.0
     height = plan(len(rows()), 0.0)[2]
-    tap, vin_spine, counts = block.pass_array(22.0, divider_base + UNIT_LENGTH + 4.0 - height)
-    sense_x = vin_spine[1] + 2.0
-    block.divider(sense_x + 3.0, divider_base, tap, sense_x)
+    vin_spine, counts = block.pass_array(22.0, divider_base + UNIT_LENGTH + 4.0 - height)
+    strap, ends = block.divider(vin_spine[1] + 5.0, divider_base)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     block.finish(output)
     print(f"wrote {output}")
     print("VOUT cuts: " + ", ".join(f"{layer[0]}/{layer[1]} {count}" for layer, count in counts.items()))
+
+    # the vout ends share the divider's current, and the divider sees the mean of their drops
+    print(f"VOUT sense strap, {strap[2] - strap[0]:.1f} um by {strap[3] - strap[1]:.2f} um,"
+          " from its middle to the divider's vout ends:")
+    for distance, (via1, via2), ohms in ends:
+        print(f"  {distance:.1f} um, {via2} via2 and {via1} via1, {ohms * 1e3:.0f} mohm")
+    ohms = sum(ohms for _, _, ohms in ends) / len(ends) ** 2
+    print(f"  as one path at the whole current {ohms * 1e3:.0f} mohm, {ohms * DIVIDER * 1e3:.1f} uV at {DIVIDER * 1e3:g} uA")
 
 
 if __name__ == "__main__":
