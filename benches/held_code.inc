@@ -31,7 +31,6 @@ xbt3 trim3_core trim3_held vddl 0 sg13g2_buf_1
 xbt4 trim4_core trim4_held vddl 0 sg13g2_buf_1
 xbt5 trim5_core trim5_held vddl 0 sg13g2_buf_1
 * the held-code operating point of one slow mismatch sample found no solution
-* from the first five nodesets alone; with run mode's levels, the bias cell on
-* and the limit's sense at vin added it converged
+* from the first five nodesets alone, and converged with run mode's levels
 .nodeset v(vout)=1.2 v(xcore.fbd)=0.6 v(xcore.fba)=0.6 v(xcore.out1)=0.8 v(xcore.gate)={vdd-1}
-+ v(xcore.run)={vdd} v(xcore.vrep)=0.8 v(xcore.xota.a)={vdd-0.8} v(xcore.xota.b)=0.77 v(xcore.xstage2.ls)={vdd}
+.include $ROOT/benches/run_state.inc

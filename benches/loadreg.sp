@@ -6,6 +6,7 @@ load regulation, run mode at 0.1 and 10 mA
 .include $ROOT/analog/ldo_core.spice
 .include $ROOT/benches/core_wiring.inc
 xcore vin vddl 0 ibias ref clk cal half trim0 trim1 trim2 trim3 trim4 trim5 dout vout ldo_core
+.include $ROOT/benches/run_state.inc
 .nodeset v(vout)=1.2 v(xcore.fbd)=0.6 v(xcore.fba)=0.6 v(xcore.out1)=0.8 v(xcore.gate)={vdd-1}
 
 .control

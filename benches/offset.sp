@@ -31,8 +31,9 @@ xstage2 vin 0 out1 gate ibout run vrep vout stage2
 xcomparator vin vddl 0 out1 vrep clk cal dout valid comparator
 rgate vin gate 100k
 vvout vout 0 1.2
-cwout1 out1 0 20f
-cwvrep vrep 0 30f
+* wiring between the blocks, core extraction less the leaves' own, as benches/core_wiring.inc
+cwout1 out1 0 7.7f
+cwvrep vrep 0 12f
 
 * servo that holds out1 at vrep, bounded to 60 mV so no far solution exists
 bservo fba 0 v = 0.6 + 0.06 * tanh(50 * (v(out1) - v(vrep)))

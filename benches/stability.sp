@@ -11,11 +11,20 @@ xpass vin gate vout fbd 0 pass
 xcomparator vin vddl 0 ampout vrep clk cal dout valid comparator
 xcalsw vin vddl 0 cal clk valid gate fbd fbsw ref ampout vrep run calsw
 vinject fba fbsw dc 0 ac 1
-cwout1 ampout 0 20f
-cwvrep vrep 0 30f
-cwgate gate 0 200f
-cwfba fba 0 15f
+* wiring between the blocks, core extraction less the leaves' own, as benches/core_wiring.inc
+cwout1 ampout 0 7.7f
+cwvrep vrep 0 12f
+cwgate gate 0 32f
+cwfba fba 0 4.3f
+cwfbd fbd 0 58f
 .nodeset v(vout)=1.2 v(fbd)=0.6 v(fba)=0.6 v(fbsw)=0.6 v(ampout)=0.8 v(gate)={vdd-1} v(run)={vdd} v(vrep)=0.8 v(xota.a)={vdd-0.8} v(xota.b)=0.77
+* run mode's logic levels, as benches/run_state.inc gives them inside the core,
+* and the comparator's idle bias chain, without which the operating point at
+* slow, 2.5 V and no load was found only by the transient fallback
+.nodeset v(xcomparator.enb)={vddl} v(xcomparator.reset)={vdd} v(xcomparator.eval)=0
++ v(xcomparator.outp)=0 v(xcomparator.outn)=0 v(xcomparator.outpb)={vdd} v(xcomparator.outnb)={vdd}
++ v(valid)=0 v(xcomparator.qb)={vddl} v(xcomparator.q)=0 v(xcomparator.bias)={vdd-0.5} v(xcomparator.sw)={vdd-0.5}
++ v(xcalsw.calh)=0 v(xcalsw.calb)={vdd} v(xcalsw.clkn)={vddl} v(xcalsw.clkb)={vdd} v(xcalsw.clkh)=0
 
 .control
 set num_threads=1
