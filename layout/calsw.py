@@ -2,8 +2,8 @@
 import sys
 from pathlib import Path
 
-from kit import (ACTIV, CUT, METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, TOP_METAL1, TOP_VIA1,
-                 TRACK, TRACK_PITCH, VIA3, VIA4, WELL_GAP, Band, Drawing, Gap, Group, Kit, draw, snap)
+from kit import (ACTIV, METAL1, METAL2, METAL3, METAL3_TEXT, METAL5, TOP_METAL1, TOP_VIA1,
+                 TRACK, TRACK_PITCH, WELL_GAP, Band, Drawing, Gap, Group, Kit, draw, snap)
 
 PORTS = ["VIN", "VDDL", "GND", "CAL", "CLK", "VALID", "GATE", "FBD", "FBA", "REF", "OUT1", "VREP", "RUN"]
 
@@ -195,13 +195,6 @@ class Calsw(Drawing):
         self.rect(METAL2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
         for x in risers:
             self.via2(x, y)
-
-    # metal3 up to metal5 through two cuts, as in stage2
-    def drop(self, x, y):
-        self.rect(METAL4, x - TRACK / 2, y - 0.5, x + TRACK / 2, y + 0.5)
-        for dy in (-0.25, 0.25):
-            self.rect(VIA3, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
-            self.rect(VIA4, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
 
     def draw_strip(self):
         plan = self.plan

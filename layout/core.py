@@ -118,17 +118,7 @@ class Core(Drawing):
 
     def cuts(self, cut, x0, y0, x1, y1):
         """A centred array of cuts over a box; the count."""
-        size, space, margin = ARRAY[cut]
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        lines = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
-        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        bottom = snap((y0 + y1 - (lines - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for line in range(lines):
-                x, y = left + column * pitch, bottom + line * pitch
-                self.rect(cut, x, y, x + size, y + size)
-        return columns * lines
+        return self.cut_array(cut, (x0, y0, x1, y1), *ARRAY[cut])
 
     def plate(self, box, low, high):
         """Metal on every level from low to high over one box, each cut level filled; the cut counts."""

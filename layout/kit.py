@@ -214,6 +214,27 @@ class Drawing:
     def via2(self, x, y):
         self.rect(VIA2, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
+    def cut_array(self, layer, box, size, space, margin):
+        """Fills a box with a centred array of square cuts, keeping the margin from its edges; the count."""
+        x0, y0, x1, y1 = box
+        pitch = size + space
+        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
+        lines = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (lines - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for line in range(lines):
+                x, y = left + column * pitch, bottom + line * pitch
+                self.rect(layer, x, y, x + size, y + size)
+        return columns * lines
+
+    # metal3 column up to metal5 through two cuts, inside the column's width
+    def drop(self, x, y):
+        self.rect(METAL4, x - TRACK / 2, y - 0.5, x + TRACK / 2, y + 0.5)
+        for dy in (-0.25, 0.25):
+            self.rect(VIA3, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
+            self.rect(VIA4, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
+
     def stub(self, x, y0, y1):
         self.rect(METAL1, x - STUB / 2, min(y0, y1), x + STUB / 2, max(y0, y1))
 

@@ -76,29 +76,15 @@ class Block(Drawing):
     def box(self, layer, box):
         self.rect(layer, *box)
 
-    def cuts(self, layer, box, size, space, margin):
-        """Fills a box with a centred array of square cuts, keeping the margin from its edges."""
-        x0, y0, x1, y1 = box
-        pitch = size + space
-        columns = int((x1 - x0 - 2 * margin - size) / pitch + 1e-9) + 1
-        lines = int((y1 - y0 - 2 * margin - size) / pitch + 1e-9) + 1
-        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-        bottom = snap((y0 + y1 - (lines - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for line in range(lines):
-                x, y = left + column * pitch, bottom + line * pitch
-                self.rect(layer, x, y, x + size, y + size)
-        return columns * lines
-
     # metal2 to topmetal1 over one box, each cut layer filled
     def plate(self, box, top_box=None):
         counts = {}
         for layer in (METAL2, METAL3, METAL4, METAL5):
             self.box(layer, box)
         for layer in (VIA2, VIA3, VIA4):
-            counts[layer] = self.cuts(layer, box, *VIA)
+            counts[layer] = self.cut_array(layer, box, *VIA)
         top_box = top_box or box
-        counts[TOP_VIA1] = self.cuts(TOP_VIA1, top_box, *TOP_VIA)
+        counts[TOP_VIA1] = self.cut_array(TOP_VIA1, top_box, *TOP_VIA)
         self.box(TOP_METAL1, top_box)
         return counts
 
@@ -192,7 +178,7 @@ class Block(Drawing):
         half = DRAIN_METAL / 2
         self.rect(METAL1, x - half, bottom + 0.05, x + half, bottom + FINGER - 0.05)
         for column in (x - half + 0.01, x + half - 0.01 - 0.19):
-            self.drain_cuts += self.cuts(VIA1, (column, bottom + 0.05, column + 0.19, bottom + FINGER - 0.05), 0.19, 0.22, 0.05)
+            self.drain_cuts += self.cut_array(VIA1, (column, bottom + 0.05, column + 0.19, bottom + FINGER - 0.05), 0.19, 0.22, 0.05)
 
     def gate_contact(self, x0, x1, edge, sign):
         x = (x0 + x1) / 2
@@ -261,7 +247,7 @@ class Block(Drawing):
             box = (x0 + SENSE_INSET, high_pad - 0.13, x0 + UNIT_WIDTH - SENSE_INSET, high_pad + 0.77)
             self.box(METAL1, box)
             self.box(METAL2, box)
-            cuts = [self.cuts(layer, box, *VIA) for layer in (VIA1, VIA2)]
+            cuts = [self.cut_array(layer, box, *VIA) for layer in (VIA1, VIA2)]
             distance = abs(x0 + UNIT_WIDTH / 2 - middle)
             ends.append((distance, cuts, SHEET * distance / (strap[3] - strap[1]) + sum(CUT_OHMS / count for count in cuts)))
 

@@ -2,8 +2,8 @@
 import sys
 from pathlib import Path
 
-from kit import (COLUMN_PITCH, CUT, METAL1, METAL2, METAL3, METAL3_TEXT, METAL4, METAL5, MIM, TOP_METAL1, TOP_VIA1,
-                 TRACK, VIA1, VIA2, VIA3, VIA4, WELL_GAP,
+from kit import (COLUMN_PITCH, CUT, METAL1, METAL2, METAL3, METAL3_TEXT, METAL5, MIM, TOP_METAL1, TOP_VIA1,
+                 TRACK, VIA1, VIA2, WELL_GAP,
                  Band, Drawing, Group, Kit, Resistor, chain, draw, dummy, pair, snap)
 
 PORTS = ["VIN", "GND", "OUT1", "GATE", "IBOUT", "RUN", "VREP", "VOUT"]
@@ -90,13 +90,6 @@ class Stage2(Drawing):
             middle = snap((left + right) / 2)
             self.rect(METAL3, middle - STRAP / 2, high, middle + STRAP / 2, top)
             self.label(net, METAL3_TEXT, middle, top - 0.5)
-
-    # metal3 column up to metal5 through two cuts, inside the column's width
-    def drop(self, x, y):
-        self.rect(METAL4, x - TRACK / 2, y - 0.5, x + TRACK / 2, y + 0.5)
-        for dy in (-0.25, 0.25):
-            self.rect(VIA3, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
-            self.rect(VIA4, x - CUT / 2, y + dy - CUT / 2, x + CUT / 2, y + dy + CUT / 2)
 
     # cz right of the columns and above the rz rows, its top plate to the cz
     # column through topvia1 and its bottom plate to the gnd column
