@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kit import (ACTIV, COLUMN_PITCH, GATPOLY, METAL1, METAL3, NWELL, TRACK, TRACK_PITCH, WELL_GAP,
+from kit import (ACTIV, GATPOLY, METAL1, METAL3, NWELL, TRACK, TRACK_PITCH, WELL_GAP,
                  Band, Channel, Drawing, Gap, Group, Kit, chain, dummy, private, snap)
 
 PORTS = ["VIN", "VDDL", "GND", "OUT1", "VREP", "CLK", "CAL", "DOUT", "VALID"]
@@ -259,17 +259,6 @@ class Comparator(Drawing):
             self.rect(NWELL, left, bottom, right, top)
 
 
-def column_places(drawing, start):
-    """The columns that Drawing.columns gives each net, right of the rows."""
-    spans = {}
-    for channel in drawing.channels:
-        for net in channel.tracks:
-            spans.setdefault(net, []).append(channel)
-    nets = [net for net in spans if len(spans[net]) > 1 and net not in drawing.local]
-    nets = [net for net in drawing.ports if net in nets] + [net for net in nets if net not in drawing.ports]
-    return {net: snap(start + n * COLUMN_PITCH) for n, net in enumerate(nets)}
-
-
 def bands():
     def nmos(width, length, nets):
         return Group("nmosHV", width, length, nets)
@@ -373,7 +362,7 @@ def main():
     crossings = {"IN": 16.0, "OUT": 8.0}
     probe_channel = Channel(0.0, tracks=dict.fromkeys(joins, 0.0))
     drawing.channels.append(probe_channel)
-    columns = column_places(drawing, start)
+    columns = drawing.column_places(start)
     drawing.channels.remove(probe_channel)
     shifter_x = snap(max(columns.values()) + 2.0)
     shifter_y = snap(loads_bottom + 8.0)

@@ -369,16 +369,25 @@ class Drawing:
             self.via1(x, sd.tracks[net])
             sd.points.append((x, net))
 
-    # metal3 columns join each net's tracks, right of the rows except for out1
-    def columns(self, start):
-        spans = {}
+    def spans(self):
+        """The channels that each net has tracks in."""
+        found = {}
         for channel in self.channels:
             for net in channel.tracks:
-                spans.setdefault(net, []).append(channel)
+                found.setdefault(net, []).append(channel)
+        return found
+
+    def column_places(self, start):
+        """A column for each net that spans channels and is not joined locally, ports first, right of the rows."""
+        spans = self.spans()
         nets = [net for net in spans if len(spans[net]) > 1 and net not in self.local]
         nets = [net for net in self.ports if net in nets] + [net for net in nets if net not in self.ports]
-        place = {net: snap(start + n * COLUMN_PITCH) for n, net in enumerate(nets)}
-        place |= dict(self.local)
+        return {net: snap(start + n * COLUMN_PITCH) for n, net in enumerate(nets)}
+
+    # metal3 columns join each net's tracks, right of the rows except for out1
+    def columns(self, start):
+        spans = self.spans()
+        place = self.column_places(start) | dict(self.local)
         shared = []
 
         for channel in self.channels:
