@@ -530,9 +530,10 @@ above the lag zero. The release sink's reference rose from 1.5 uA to 2.25 uA,
 because at 1.5 uA against the larger floor it engaged late and the release at
 slow took 55 us. The VREP and park replicas follow the floor. On schematics
 the stability bench at slow then gave 58 degrees at 10 mA and 67 degrees at no
-load. With the three blocks extracted, the CI run at commit 3282d3d gives at
+load. With the three blocks extracted, the CI run at commit 3282d3d gave at
 least 57.3 degrees at 10 mA (slow, 3.6 V) and 60.1 degrees at no load (fast,
-2.5 V).
+2.5 V), and with every block extracted and the core's wiring, the CI run at
+commit e1413ac gave 58.3 and 60.6 degrees there.
 
 A pass device of 200 extracted fingers
 --------------------------------------
@@ -561,3 +562,84 @@ With nodesets added for RUN and VREP at their run levels, the bias cell's
 nodes on, and the current limit's sense node LS at VIN, the same sample
 converged, and slow samples 1 to 7 finished with errors of 0.21 mV to
 0.66 mV. Which of the added nodesets is needed was not separated.
+
+Comparator offset from its first drawing
+----------------------------------------
+
+The first extraction of the drawn comparator decided wrong at inputs of 1 to
+2 mV, where the schematic resolved 100 uV. Three asymmetries of the drawing
+were found and removed, after which the two halves' wiring matched within
+about 0.15 fF:
+
+- Magic splits a shared diffusion stripe unevenly when a dummy on the same
+  net sits beside it. With the pair's dummies on A1 and A2, A1 got 1.2 um2 of
+  junction area and 8 um of junction edge more than A2. No stripe of either
+  half is now shared with a dummy on its own net.
+- The preamplifier's bias line ran for about 150 um beside the VALID and ENB
+  columns, coupling 18.8 fF and 4.2 fF. The bias resistor now lies under the
+  mirror that it feeds.
+- Gate tracks ran over NWells tied to moving nodes. The wells now stop above
+  their devices.
+
+The schematic also shows less kick than the drawing: the kit's rhigh model
+puts half of each resistor's body capacitance at each end, so one 340 um load
+gives A1 and A2 far more capacitance than the eight drawn units do.
+
+calsw's timing on its drawn wiring
+----------------------------------
+
+In an earlier draft of calsw, clkb carried 71 fF of wiring and rose after
+VALID had cleared at the falling clock edge, so nor(VALID, clkb) went high
+for a moment and the OUT1 reset opened 5 ns after the edge instead of after
+the blanking delay. The clock shifter now sits beside the reset gates and
+clkb rises 3.9 ns after CLK falls at slow, against 2.0 ns on the schematic.
+The block's own bench clears VALID 5 ns after the edge, so this leaves about
+1 ns at slow. In the regulator, VALID clears only after the comparator's own
+clock gate and level shifter have reset its latch: in a start-up of the whole
+circuit on the extracted leaves at slow (a scratch copy of the start-up deck
+that stops after the search), clkb rose 5.85 ns after each falling clock edge
+of the search and VALID cleared 4.5 ns after clkb.
+
+While that draft was extracted, two Metal3 shapes of different nets
+overlapped, and Magic's netlist writer ran for more than 13 minutes at full
+load instead of reporting the short. The run was stopped and the overlap
+removed.
+
+Operating points with the comparator and calsw extracted
+--------------------------------------------------------
+
+The first regulator sign-off with every leaf extracted lost seven runs to
+operating points with no solution: load regulation and noise at tt, PSRR at
+tt and 10 mA, phase margin at fast and 2.5 V at 0.1 mA and 1 mA, and the
+held-code operating points of tt trim samples 5 and 10. With either the
+comparator or calsw taken back to its schematic, the same decks converged.
+Dynamic gmin stepping, true gmin stepping and source stepping all failed,
+and the transient operating point that ngspice tries last then ended with
+the 1 uF output capacitor still charging (at fast, VOUT at 0.59 V with
+37 mA through the ESR), which is no DC solution. Giving the load regulation
+deck run mode's logic levels as nodesets (benches/run_state.inc) solved its
+10 mA point. The phase margin deck still failed with them, and with 100 gmin
+and source steps, and converged with the KLU solver, so every deck of the
+regulator now runs with KLU. The noise deck must keep the sparse solver,
+because ngspice has no noise analysis with KLU, and converged once the
+nodesets also held run high, the bias cell on and the limit's sense at VIN.
+
+The divider's sense path outside the loop
+-----------------------------------------
+
+The pass block as first drawn fed the divider's top from a Metal3 sense line
+that started under the VOUT label at the middle of the collector, through a
+single TopVia1, four Via4 and four Via3 cuts, about 155 squares of 0.4 um
+Metal3, and one Via2 and one Via1 to each divider end on a 0.3 um Metal2
+track. By the kit LEF's sheet and cut resistances that path is about 80 ohm,
+so the divider's 40 uA dropped about 3.2 mV in it, and the core's plate added
+0.21 mV at 10 mA from the collector to the pin. Both lay outside the loop and
+outside the calibration, and a capacitance-only extraction cannot show them.
+The core's FBD landing, at the left end of the divider's FBD track, also read
+FBD about 0.29 mV low (20 uA over 14.4 ohm of track), about 0.58 mV at VOUT.
+
+The divider's VOUT ends now sit under a strap of their own with 78 cuts of
+each via at each end, the core runs a 20 um Metal4 sense line to it from the
+VOUT pin, and FBD is taken from a line of its own that taps the track where
+it carries no current. The sense path is 1.47 ohm, 59 uV at 40 uA, and the
+drop from the drains to the pin (0.48 mV at 10 mA) is inside the loop.

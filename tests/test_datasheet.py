@@ -35,7 +35,7 @@ def test_summary_over_corners_and_samples(tmp_path):
     assert table["trim_error"]["limit"] == "at most 5"
     assert (table["psrr_1meg"]["min"], table["psrr_1meg"]["max"]) == (49.4, 52.7)
     assert table["psrr_1meg"]["corners"] == "tt, slow"
-    assert table["psrr_1meg"]["source"] == "run mode, three blocks extracted"
+    assert table["psrr_1meg"]["source"] == "run mode, every block extracted"
 
 
 def test_summary_in_either_order(tmp_path):

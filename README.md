@@ -2,7 +2,7 @@
 
 Tussock-Rail is a 1.2 V, 10 mA low-dropout regulator for IHP SG13G2. It runs from a 2.5 V to 3.6 V lithium cell over -40 C to 85 C, drives an external 1 uF ceramic capacitor (10 mOhm ESR), and trims the offset of its own error amplifier at every enable. A 6-bit successive-approximation search, with a half-LSB unit that makes it round, nulls the amplifier where its output sits in run mode, so the output holds 1.2 V within 5 mV over load, corners and mismatch.
 
-Every analog block is a hand-written SPICE subcircuit on sg13_hv devices, rhigh and cap_cmim. The error amplifier with its trim DAC, stage2 and the pass block are drawn by short scripts in layout/ from the kit's PCells, and every regulator bench simulates them from their capacitance extractions. The comparator, calsw and the level shifters are still simulated from their schematics. The search logic is synthesisable SystemVerilog. Yosys maps it onto its own gates, scripts/logic_xspice.py writes that netlist as XSPICE digital models, and the whole-circuit benches run it in ngspice, driving the analog through the kit's standard-cell buffers.
+Every analog block is a hand-written SPICE subcircuit on sg13_hv devices, rhigh and cap_cmim. Every block is drawn by a short script in layout/ from the kit's PCells, and every regulator bench simulates each block from its capacitance extraction. A further script assembles the drawn blocks into the analog core, which passes DRC and LVS as a whole and regulates from its own extraction. What remains schematic is the search logic, which the flow places, routes and times on the kit's standard cells and the benches simulate as gates, and the kit's buffer cells that drive the core's logic inputs in the benches. The search logic is synthesisable SystemVerilog. Yosys maps it onto its own gates, scripts/logic_xspice.py writes that netlist as XSPICE digital models, and the whole-circuit benches run it in ngspice, driving the analog through the kit's standard-cell buffers.
 
 ```
  VIN ──────┬───────────────┬────────────────────┬─────────────────┐
@@ -29,13 +29,17 @@ Every analog block is a hand-written SPICE subcircuit on sg13_hv devices, rhigh 
 | analog/stage2.spice | common source into the diode load in the pass block, with a floor current beside it, Rz and Cz lag network, VREP and Cz park replicas, current limit by a quarter-width copy of the common source against a reference current, whose clamp on OUT1 also keeps Cz parked while it conducts, release sink at VOUT | VIN GND OUT1 GATE IBOUT RUN VREP VOUT |
 | analog/pass.spice | PMOS pass device, stage2's diode load among its fingers (1:100), and the 2:1 divider of eight 20 um by 220 um rhigh units | VIN GATE VOUT FBD GND |
 | analog/comparator.spice | preamplified PMOS-input StrongARM at VIN, decision held on VDDL, VALID | VIN VDDL GND OUT1 VREP CLK CAL DOUT VALID |
-| analog/calsw.spice | GATE hold, REF and FBD switches with break before make, OUT1 reset to VREP held 80 ns to 140 ns past the falling clock edge, RUN, clock gated by CAL | VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN |
+| analog/calsw.spice | GATE hold, REF and FBD switches with break before make, OUT1 reset to VREP held about 90 ns to 160 ns past the falling clock edge, RUN, clock gated by CAL | VIN VDDL GND CAL CLK VALID GATE FBD FBA REF OUT1 VREP RUN |
 | analog/level_up.spice | VDDL to VIN level shifter used by the comparator and calsw | VIN VDDL GND IN OUT OUTB |
-| analog/ldo_core.spice | the blocks wired, with estimated wiring capacitance between the blocks on OUT1, VREP, GATE and FBA | VIN VDDL GND IBIAS REF CLK CAL HALF TRIM0..TRIM5 DOUT VOUT |
+| analog/ldo_core.spice | the blocks wired, the schematic that the drawn core is checked against; the wiring between the blocks, taken from the core's extraction (scripts/core_wiring.py), is added by the benches from benches/core_wiring.inc | VIN VDDL GND IBIAS REF CLK CAL HALF TRIM0..TRIM5 DOUT VOUT |
 | layout/kit.py | kit cells from the PCells one at a time, and rows of multi-finger devices with their taps, tracks and columns, shared by the block layouts | |
 | layout/ota.py | the ota's layout: common-centroid input pair and DAC array with dummies, interdigitated sinks and mirrors, rhigh in 1 um units like Rz, substrate ties, ports labelled on metal (doc/ota_layout.png) | as analog/ota.spice |
 | layout/stage2.py | stage2's layout: replicas beside the devices they copy, Rz in three rhigh rows like the ota's, Cz as one MIM, the release sink on wide metal (doc/stage2_layout.png) | as analog/stage2.spice |
-| layout/pass.py | the pass block's layout: nine rows of pass fingers with the diode load at their centroid, the divider interleaved with dummies and fed by its own VOUT sense line, the 10 mA path on stacked plates (doc/pass_layout.png, doc/layout.rst) | as analog/pass.spice |
+| layout/pass.py | the pass block's layout: nine rows of pass fingers with the diode load at their centroid, the divider interleaved with dummies with its VOUT end on a strap of its own, the 10 mA path on stacked plates (doc/pass_layout.png, doc/layout.rst) | as analog/pass.spice |
+| layout/level_up.py | the level shifter's layout, drawn once and placed whole by the comparator and calsw | as analog/level_up.spice |
+| layout/comparator.py | the comparator's layout: pair, loads and latch mirrored about one axis with dummies, OUT1 and VREP on twin tracks, the level shifter placed whole | as analog/comparator.spice |
+| layout/calsw.py | calsw's layout: the OUT1 reset switch beside its dummy, gates in NMOS-under-PMOS pairs, both level shifters placed whole | as analog/calsw.spice |
+| layout/core.py | the analog core: the drawn blocks placed whole and joined over them on Metal4 to TopMetal1, VIN and GND sized for 60 mA, the divider's sense line from the VOUT pin (doc/core_layout.png, doc/layout.rst) | as analog/ldo_core.spice |
 | rtl/trim_sar.sv | reset synchroniser, six decisions MSB first with HALF asserted, loop close | clk en dout cal half trim[5:0] ready |
 | model/ldo.va | continuous-time Verilog-A model of the whole regulator for OpenVAF, its parameters measured on the blocks by model/model_bench.py (model/README.rst) | VIN VDDL GND REF VOUT CAL RST HALF TRIM5..TRIM0 OUT1 VREP DOUT |
 | flow/ | rtl/trim_sar.sv through the stock OpenROAD flow for ihp-sg13g2 (flow/run_flow.py, flow/trim_sar.sdc), timed at the standard cells' slow and fast corners with a 5 % derate | |
@@ -46,29 +50,29 @@ The benches in benches/ are plain ngspice decks. benches/fixture.inc holds the s
 
 ## Results
 
-Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit 3282d3d on 2026-12-26 (SIGNOFF PASS, 1120 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. The ota, stage2 and the pass block are simulated from the capacitance extractions of their layouts, and the comparator, calsw and the level shifters from their schematics. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
+Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made on a clean clone of this design at commit e1413ac on 2026-12-26 (SIGNOFF PASS, 1724 s for the whole CI run on 8 cores); doc/datasheet.rst gives the same run as min, typical and max. Every analog block is simulated from the capacitance extraction of its layout, with the wiring between the blocks taken from the extraction of the assembled core. The corners are tt (3.0 V, 27 C), slow (ss, wcs passives, 2.5 V, -40 C) and fast (ff, bcs passives, 3.6 V, 85 C). Ranges are over the mismatch samples or the load and supply points of a row. Every run of that sign-off finished and every row was met.
 
 | Row (figure) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | regulates (startup.error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
 | regulation_min_supply at 2.5 V, -40 C and 85 C (startup.error_mV) | at most 5 mV |  | 0.39 to 0.42 |  |
-| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.05 to 0.84 | 0.17 to 0.67 | 0.09 to 0.96 |
-| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.02 to 0.48 | 0.02 to 0.47 | 0.00 to 0.44 |
+| trim_error, 10 samples (trim.error_mV) | at most 5 mV | 0.05 to 0.93 | 0.17 to 1.11 | 0.09 to 0.99 |
+| trim_residual, 10 samples (trim.residual_mV) | at most 0.6 mV | 0.02 to 0.39 | 0.02 to 0.41 | 0.00 to 0.44 |
 | offset_before_trim, 20 samples (offset.offset_mV) | at most 20 mV | 0.01 to 3.65 | 0.01 to 3.52 | 0.04 to 3.88 |
 | trim_span (offset.span_mV) | at least 20 mV | 23.4 | 25.0 | 25.2 |
-| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 66.4 to 72.3 | 57.3 to 72.3 | 62.3 to 71.1 |
-| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 67.4 to 67.5 | 66.5 to 69.4 | 60.1 to 61.7 |
-| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 50.6 | 45.6 | 54.5 |
-| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 59.5 | 58.1 | 58.4 |
+| phase_margin, 0.1 to 10 mA at 2.5 V and 3.6 V (stability.pm_deg) | at least 45 deg | 67.2 to 72.7 | 58.3 to 72.8 | 62.6 to 71.6 |
+| phase_margin_no_load (stability.pm_deg) | at least 45 deg | 68.1 to 68.2 | 67.7 to 70.3 | 60.6 to 62.3 |
+| psrr_1meg at 10 mA (psrr.psrr_1meg_dB) | at least 40 dB | 50.3 | 45.2 | 54.4 |
+| psrr_100k at 10 mA, stretch (psrr.psrr_100k_dB) | at least 50 dB | 59.3 | 57.9 | 58.2 |
 | load_regulation (loadreg.delta_mV) | at most 3 mV | 0.060 | 0.049 | 0.085 |
 | search_cycles (startup.search_cycles) | at most 10 | 8 | 8 | 8 |
-| settling (startup.settle_us) | at most 200 us | 86.8 | 114.7 | 57.9 |
+| settling (startup.settle_us) | at most 200 us | 86.8 | 114.8 | 57.9 |
 | bias_start (startup.bias_start_us) | at most 3 us | 0.97 | 1.09 | 0.87 |
 | lag_tail at 250 us (startup.tail_mV) | at most 0.5 mV | 0.005 | 0.000 | 0.000 |
 | settled_error (startup.settled_error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
 | enable_pulse_error (enable_pulse.error_mV) | at most 5 mV | 0.28 | 0.39 | 0.16 |
-| load_step_recovery, worst edge (load_step.recovery_us) | at most 50 us | 36.9 | 36.0 | 32.1 |
-| load_step_peak, either edge (load_step.peak_mV) | at most 15 mV | 9.65 | 9.68 | 9.65 |
+| load_step_recovery, worst edge (load_step.recovery_us) | at most 50 us | 36.9 | 36.0 | 32.0 |
+| load_step_peak, either edge (load_step.peak_mV) | at most 15 mV | 9.60 | 9.60 | 9.62 |
 | line_step, 2.5 V to 3.6 V at 10 mA (line_step.excursion_mV) | at most 2 mV | 0.62 | 0.61 | 0.54 |
 | output_noise, 10 Hz to 100 kHz, worse of 10 mA and 0.1 mA (noise.noise_uV) | at most 100 uV | 40.6 | 37.4 | 44.6 |
 | noise_resistor, a lone rhigh unit over 4kTR (noise_devices.resistor_ratio) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 |
@@ -78,8 +82,8 @@ Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made 
 | quiescent at no load (quiescent.iq_uA) | at most 120 uA | 98.1 |  |  |
 | quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0 |  |  |
 | clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 0 |  |  |
-| model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.046 | 0.034 | 0.032 |
-| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 69.7 | 63.3 | 72.8 |
+| model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.063 | 0.041 | 0.039 |
+| model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.5 | 64.3 | 73.4 |
 | logic_bench, 240 searches around the model (logic.failures) | 0 | 0 |  |  |
 | logic_reset (logic.unknown_outputs) | 0 | 0 |  |  |
 | flow_violations (flow.violations) | 0 | 0 |  |  |
@@ -90,15 +94,21 @@ The model, logic and flow rows run once or at each corner as their configuration
 
 The quiescent current is the current from the VIN and VDDL supplies with the output capacitor's share removed. The 2 uA bias current is supplied by the bench from its own source and is not included. IBIAS must flow, and VIN must be up, for at least 3 us before EN rises: the bias cell was on 1.09 us after the start of the supply ramp in the slowest case of that run.
 
-The three drawn blocks pass their own sign-off in the same CI run, each with DRC clean, LVS matched and its planted layout fault caught:
+Every drawn block and the assembled core pass their own sign-off in the same CI run, each with DRC clean, LVS matched and its planted layout fault caught:
 
 | Configuration | Row on the block alone | tt | slow | fast | Area |
 |---|---|---|---|---|---|
 | signoff/ota.toml | open-loop gain, at least 70 dB | 81.0 | 82.2 | 78.0 | 52131 um2 |
 | signoff/stage2.toml | capacitance into OUT1 at 10 mA, at most 121.2 fF | 98.8 | 94.0 | 104.5 | 32879 um2 |
 | signoff/pass.toml | mirror ratio at 10 mA, 90 to 110 | 103.1 | 100.7 | 105.5 | 58241 um2 |
+| signoff/level_up.toml | delay of either output on either edge, at most 10 ns | 5.2 | 7.9 | 4.1 | 728 um2 |
+| signoff/comparator.toml | smallest input decided right within one clock phase, at most 500 uV | 100 | 50 | 200 | 16002 um2 |
+| signoff/calsw.toml | charge left on OUT1 when the reset opens, at most 0.6 fC | 0.18 | 0.15 | 0.19 | 12688 um2 |
+| signoff/core.toml | start-up of the assembled core at 10 mA from its own extraction, \|VOUT - 1.2 V\| at most 5 mV | 0.282 | | | 236993 um2 |
 
-The pass block's drain to VOUT path is 15.9 mohm, 0.16 mV at 10 mA, by hand from the kit's sheet and cut resistances (doc/layout.rst).
+The comparator's and calsw's areas include their level shifters. The core's start-up is run at tt alone: it trimmed to code 31 in 8 clock cycles and settled within 86.9 us, as the regulator's start-up on the blocks' own extractions does.
+
+The divider senses VOUT at the core's pin on a line of its own, so the 48.5 mohm from the pass drains to the pin (0.48 mV at 10 mA) is inside the loop, and only the sense line's 1.47 ohm at the divider's 40 uA (59 uV) is outside it, by hand from the kit's sheet and cut resistances (doc/layout.rst). VIN is 172 mohm from its pin to the pass block, 1.72 mV at 10 mA, and VIN and GND are sized for 60 mA.
 
 ## Use
 
@@ -119,7 +129,7 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 | `make trim_sweep` | the RTL's search around the model over 2000 offsets across the DAC's range, at the model's defaults and at each corner's parameters, each set at the supply where the model bench measured it | doc/records/trim_sweep.csv |
 | `make flow` | the logic through the stock OpenROAD flow, as the flow bench of CI runs it | |
 | `make datasheet` | doc/datasheet_values.rst and the datasheet's plots from the last `make signoff` | doc/datasheet.rst |
-| `make layout` | build/layout/ota.gds, stage2.gds and pass.gds from their scripts in layout/, and the pass block's extraction with its fingers merged (scripts/merge_fingers.py) | doc/ota_layout.png, doc/stage2_layout.png, doc/pass_layout.png |
+| `make layout` | build/layout/ota.gds, stage2.gds, pass.gds, level_up.gds, comparator.gds, calsw.gds and core.gds from their scripts in layout/, and the pass block's and the core's extractions with the pass fingers merged (scripts/merge_fingers.py) | doc/ota_layout.png, doc/stage2_layout.png, doc/pass_layout.png, doc/core_layout.png |
 | `make tables` | gm/ID tables of the kit's HV devices in build/gmid | |
 
 ### Required tools
@@ -135,15 +145,15 @@ Two commands do the whole set-up and job on a fresh machine with the tools below
 | the IHP SG13G2 kit under PDK_ROOT | models, PCells, rule decks and standard cells |
 | the Python in PYTHON_EXE, with the klayout module | the layout scripts, the layout rule script, scripts and tests; `make` installs pytest, numpy, gdstk and matplotlib into it |
 
-.ci/run checks these tools, runs `make test`, the project's own layout rules on the three drawn blocks (scripts/layout_rules.py, which measures LU.b and the wide-metal spacing), `signoff run` on signoff/ota.toml, signoff/stage2.toml, signoff/pass.toml and signoff/ldo.toml, writes the datasheet's table and plots from that run into build/datasheet, and prints signoff/pending and its own run time.
+.ci/run checks these tools, runs `make test`, the project's own layout rules on every drawn block and on the core (scripts/layout_rules.py, which measures LU.b and the wide-metal spacing), `signoff run` on signoff/ota.toml, signoff/stage2.toml, signoff/pass.toml, signoff/level_up.toml, signoff/comparator.toml, signoff/calsw.toml, signoff/core.toml and signoff/ldo.toml, writes the datasheet's table and plots from that run into build/datasheet, and prints signoff/pending and its own run time.
 
 ## Open items
 
-signoff/pending lists every row and budget that is not met, and every part that is not built yet, each with its reason and the attempts made. Every part of the specification is built. Of its rows, one budget is unmet: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (about 180 s of wall time for a tt trim run of `make samples`, eight at once), after three recorded attempts. The others are parts of the plan that are not built yet: the drawn comparator, level shifter, calsw and core, and the modes.
+signoff/pending lists every row and budget that is not met, and every part that is not built yet, each with its reason and the attempts made. Every part of the specification is built. Of its rows, one budget is unmet: each whole-circuit transient takes more than the plan's 90 s of CPU at tt (221 s to 247 s of wall time for a tt trim run in the CI run at commit e1413ac, eight at once), after three recorded attempts. The others are parts of the plan that are not built yet: the modes (warm enable, low-power mode and output discharge).
 
-`make samples` at commit 0414f58 finished all 180 trim runs (doc/records/trim_samples.csv): the output error after trim is at most 1.16 mV at tt, 1.15 mV at slow and 1.25 mV at fast, and the offset left at most 0.49 mV. That is within the 2 mV that the larger divider was sized for.
+`make samples` at commit 0414f58, before the comparator, calsw and the core were drawn, finished all 180 trim runs (doc/records/trim_samples.csv): the output error after trim is at most 1.16 mV at tt, 1.15 mV at slow and 1.25 mV at fast, and the offset left at most 0.49 mV. That is within the 2 mV that the larger divider was sized for. It was not made again with every block drawn.
 
-The other records outside CI were made on earlier designs and were not made again after stage2 gained its new current limit, three Rz units, the 7.9 pF Cz and the 9 uA floor, or after stage2 and the pass block were drawn. `make batch` finished 48 of 48 start-ups at commit 0af391e (doc/records/startup_batch.csv). `make model_records` measured 36 of 36 points at commit 65b2aa4. `make crossings` met every row at the four crossings at commit 65b2aa4 (doc/crossings.rst). `make trim_sweep` (8000 of 8000 searches on the nearest code in doc/records/trim_sweep.csv) was made before the load-transient work, with the model parameters of that design.
+The other records outside CI were made on earlier designs and were not made again after stage2 gained its new current limit, three Rz units, the 7.9 pF Cz and the 9 uA floor, or after the blocks were drawn. `make batch` finished 48 of 48 start-ups at commit 0af391e (doc/records/startup_batch.csv). `make model_records` measured 36 of 36 points at commit 65b2aa4. `make crossings` met every row at the four crossings at commit 65b2aa4 (doc/crossings.rst). `make trim_sweep` (8000 of 8000 searches on the nearest code in doc/records/trim_sweep.csv) was made before the load-transient work, with the model parameters of that design.
 
 ## Design notes
 
