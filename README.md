@@ -81,7 +81,7 @@ Every figure below is from the `signoff run signoff/ldo.toml` that .ci/run made 
 | short_circuit_recovery 200 us after release (short_circuit.recovered_error_mV) | at most 5 mV | 1.22 | 1.21 | 1.46 |
 | quiescent at no load (quiescent.iq_uA) | at most 120 uA | 98.1 |  |  |
 | quiescent_window (quiescent.vout_span_mV) | at most 2 mV | 0 |  |  |
-| clock_ripple, 1 MHz clock running (quiescent.ripple_uV) | at most 100 uV | 0 |  |  |
+| clock_ripple, 1 MHz clock running, 1 uF at VIN (quiescent.ripple_uV) | at most 100 uV | 0 |  |  |
 | model_agreement, PSRR at 100 kHz and 10 mA (model.psrr_100k_error_dB) | at most 3 dB | 0.063 | 0.041 | 0.039 |
 | model_phase_margin at 10 mA, the model's (model.pm_deg) | at least 45 deg | 70.5 | 64.3 | 73.4 |
 | logic_bench, 240 searches around the model (logic.failures) | 0 | 0 |  |  |
